@@ -1,16 +1,17 @@
 * abelia_bank: 5-bit binary switched MIM bank of the tank
 
 * Unit cell: MIM, switch, MIM
-* The switch width trades Q against span. At W = 14 um the on unit keeps Q above 40
-* at every corner (lowest at ss_cold, where the MIM is largest), while its junction
-* and overlap capacitance still leave about 20 fF of differential step per 4.8 um unit.
-.subckt abelia_bank_unit tank_p tank_n gate bias vss w_mim=4.8 l_mim=4.8
+* The 5.2 um unit gives about 23 fF of differential step at tt, enough to cover the band
+* at both passive crossings against the core's fixed share. The switch width trades Q
+* against span: 18 um keeps Q at code 31 near 48 at ss_cold, the lowest corner, and its
+* junction and overlap capacitance cost code 0 about 25 MHz.
+.subckt abelia_bank_unit tank_p tank_n gate bias vss w_mim=5.2 l_mim=5.2
 xcap_p tank_p switch_p sky130_fd_pr__cap_mim_m3_1 w={w_mim} l={l_mim}
 xcap_n tank_n switch_n sky130_fd_pr__cap_mim_m3_1 w={w_mim} l={l_mim}
 
 * Three fingers give both switch nodes the same junction (one end, one shared diffusion)
-xswitch switch_p gate switch_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=14 nf=3
-+ ad=2.71 as=2.71 pd=19.5 ps=19.5
+xswitch switch_p gate switch_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=18 nf=3
++ ad=3.48 as=3.48 pd=24.76 ps=24.76
 
 * Bias resistors, about 81k a side
 * One 80 um bar a side. Four 20 um bars would model the bar's distributed RC more

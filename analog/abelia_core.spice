@@ -9,13 +9,14 @@ xn1 tank_p tank_n tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24
 xn2 tank_n tank_p tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24
 + ad=17.4 as=18.85 pd=127 ps=137.5
 
-* pmos pair, 64 fingers of 5 um
-* lvt at its shortest length; 320 um holds Vsg to 0.70 V at 1 mA at ss_cold, so the stack
-* leaves the tail about 0.18 V at 1.62 V; its capacitance is part of the tank's fixed share
-xp1 tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=64
-+ ad=46.4 as=47.85 pd=338.6 ps=349.2
-xp2 tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=64
-+ ad=46.4 as=47.85 pd=338.6 ps=349.2
+* pmos pair, 56 fingers of 5 um
+* lvt at its shortest length. The pair is the largest part of the tank's fixed capacitance:
+* 280 um rather than 320 raised code 0 by 70 MHz and cost 10 mV of the tail's headroom at
+* ss_cold, which still keeps about 60 mV
+xp1 tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=0.35 nf=56
++ ad=40.6 as=42.05 pd=296.24 ps=306.82
+xp2 tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=0.35 nf=56
++ ad=40.6 as=42.05 pd=296.24 ps=306.82
 
 * wiring, estimated
 cw_p tank_p vss 12f
