@@ -1,0 +1,823 @@
+"""Draws abelia_core and abelia_bank from SKY130 layers with klayout.db and writes build/layout/CELL.gds."""
+
+import argparse
+from pathlib import Path
+
+import klayout.db as db
+
+# Device sizes (um)
+CORE_N_FINGER_W = 5.0      # nfet_01v8_lvt pair, 24 fingers a side
+CORE_N_L = 0.15
+CORE_N_FINGERS = 24
+CORE_P_FINGER_W = 5.0      # pfet_01v8_lvt pair, 64 fingers a side
+CORE_P_L = 0.35
+CORE_P_FINGERS = 64
+
+UNIT_MIM = 4.8             # cap_mim_m3_1 side, w = l
+UNIT_SWITCH_W = 14.0       # nfet_01v8 switch, total width
+UNIT_SWITCH_L = 0.15
+UNIT_SWITCH_FINGERS = 3
+UNIT_BIAS_L = 80.0         # res_high_po w 0.35, one a side
+UNIT_BIAS_BARS = 7         # odd, so the bias end lands at the channel
+RES_W = 0.35
+
+DIVIDER_BAR_L = 3.0        # 6 + 6 bars, tap between them
+DECAP_MIM = 14.0
+SELECT_WN = [0.42, 0.42, 0.84, 1.5, 3.0]
+SELECT_WP = [0.84, 0.84, 1.68, 3.0, 6.0]
+
+# Bank floor plan: bit of each unit, top row first; S is the spare
+BANK_MAP = [
+    "44433444",
+    "43201234",
+    "4321S234",
+    "44433444",
+]
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
+    "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "rpm": (86, 20), "polyres": (66, 13), "capm": (89, 44), "boundary": (235, 4),
+}
+LABEL_PURPOSE = 5
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Drawing:
+    """One cell and the shapes drawn into it, in um."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        if x2 > x1 and y2 > y1:
+            self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
+        return (x1, y1, x2, y2)
+
+    def label(self, layer, text, x, y):
+        number = LAYERS[layer][0]
+        self.cell.shapes(self.layout.layer(number, LABEL_PURPOSE)).insert(db.DText(text, snap(x), snap(y)))
+
+    def place(self, child, x, y, mirror=False, rotate=0):
+        transform = db.DCplxTrans(1, rotate, mirror, snap(x), snap(y))
+        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), transform))
+
+    # Cuts
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space):
+        """As many cuts as fit in the box, centred on it."""
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        pitch = size + space
+        nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+        ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+        sx = snap((x1 + x2 - (nx - 1) * pitch - size) / 2)
+        sy = snap((y1 + y2 - (ny - 1) * pitch - size) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                self.box(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
+        return nx * ny
+
+    def mcon(self, x1, y1, x2, y2):
+        """li to met1 over a box at least 0.17 on a side; li and met1 are drawn over the box."""
+        self.box("li", x1, y1, x2, y2)
+        self.cuts("mcon", x1, y1, x2, y2, 0.17, 0.19)
+        self.box("met1", x1 - 0.06, y1 - 0.06, x2 + 0.06, y2 + 0.06)
+
+    def via(self, number, x1, y1, x2, y2):
+        """met(number) to met(number+1) over a box; both metals cover the box with margin."""
+        size, space, lower, upper = {
+            1: (0.15, 0.17, 0.085, 0.085), 2: (0.20, 0.20, 0.085, 0.065),
+            3: (0.20, 0.20, 0.09, 0.065), 4: (0.80, 0.80, 0.19, 0.31)}[number]
+        self.cuts(f"via{number}" if number > 1 else "via1", x1, y1, x2, y2, size, space)
+        self.box(f"met{number}", x1 - lower, y1 - lower, x2 + lower, y2 + lower)
+        self.box(f"met{number + 1}", x1 - upper, y1 - upper, x2 + upper, y2 + upper)
+
+    def via_point(self, number, x, y):
+        size = {1: 0.15, 2: 0.20, 3: 0.20, 4: 0.80}[number]
+        self.via(number, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def stack(self, bottom, top, x, y):
+        """Single vias from met(bottom) up to met(top) at one point."""
+        for number in range(bottom, top):
+            self.via_point(number, x, y)
+
+
+# Devices
+
+IMPLANT = {"nfet_01v8_lvt": ("nsdm", True), "pfet_01v8_lvt": ("psdm", True),
+           "nfet_01v8": ("nsdm", False), "pfet_01v8": ("psdm", False)}
+SD = 0.33  # source/drain strip between gates, licon 0.08 from each gate
+
+
+class Row:
+    """Positions in a finger row: x of each diffusion strip's centre and of each gate's centre."""
+
+    def __init__(self, x0, y0, width, length, count, sd=SD):
+        self.x0, self.y0, self.width, self.length = x0, y0, width, length
+        self.pitch = sd + length
+        self.strips = [snap(x0 + sd / 2 + i * self.pitch) for i in range(count + 1)]
+        self.gates = [snap(x0 + sd + length / 2 + i * self.pitch) for i in range(count)]
+        self.x1 = snap(x0 + (count + 1) * sd + count * length)
+        self.top = snap(y0 + width)
+
+
+def finger_row(draw, model, x0, y0, width, length, count, gate_below=0.2, gate_above=0.2, strips=None, sd=SD):
+    """A row of count gates sharing one diffusion. Each strip gets licon, li, mcon and a met1 strip.
+
+    gate_below and gate_above are how far the poly runs past the diffusion; strips limits which strips get contacts.
+    """
+    row = Row(x0, y0, width, length, count, sd)
+    implant, low_vt = IMPLANT[model]
+    draw.box("diff", x0, y0, row.x1, row.top)
+    draw.box(implant, x0 - 0.125, y0 - 0.125, row.x1 + 0.125, row.top + 0.125)
+    if low_vt:
+        draw.box("lvtn", x0 - 0.18, y0 - 0.18, row.x1 + 0.18, row.top + 0.18)
+    if model.startswith("pfet"):
+        draw.box("nwell", x0 - 0.18, y0 - 0.18, row.x1 + 0.18, row.top + 0.18)
+    for x in row.gates:
+        draw.box("poly", x - length / 2, y0 - gate_below, x + length / 2, row.top + gate_above)
+    for index, x in enumerate(row.strips):
+        if strips is not None and index not in strips:
+            continue
+        strip_contacts(draw, x, y0, row.top)
+    return row
+
+
+def strip_contacts(draw, x, y0, y1):
+    """licon column, li, mcon column and a 0.26 um met1 strip on one diffusion strip."""
+    low, high = y0 + 0.06, y1 - 0.06
+    count = draw.cuts("licon", x - 0.085, low, x + 0.085, high, 0.17, 0.17)
+    span = (count - 1) * 0.34 + 0.17
+    start = snap((low + high - span) / 2)
+    draw.box("li", x - 0.085, start - 0.08, x + 0.085, start + span + 0.08)
+    count = draw.cuts("mcon", x - 0.085, start, x + 0.085, start + span, 0.17, 0.19)
+    span = (count - 1) * 0.36 + 0.17
+    first = snap(start + ((count - 1) * 0.34 + 0.17 - span) / 2) if count > 1 else start
+    draw.box("met1", x - 0.13, min(low, first - 0.06), x + 0.13, max(high, first + span + 0.06))
+
+
+def poly_contact(draw, x, y):
+    """Poly pad centred at (x, y) with licon, li, mcon, met1 pad and npc. Returns the met1 pad."""
+    draw.box("poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    draw.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    draw.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    draw.box("li", x - 0.165, y - 0.125, x + 0.165, y + 0.125)
+    draw.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    return draw.box("met1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def gate_strap(draw, x1, x2, y, contacts):
+    """Poly strap from x1 to x2 with its bottom edge at y, and a poly contact at each x in contacts."""
+    draw.box("poly", x1, y, x2, y + 0.33)
+    return [poly_contact(draw, x, y + 0.165) for x in contacts]
+
+
+def tap_strip(draw, kind, x1, y1, x2, y2, metal_at=None, abut=False):
+    """Substrate (ptap) or well (ntap) tie: tap, implant, licon row and li, with mcon and met1 over it all
+    or, where metal_at lists x positions, only there. With abut, li and met1 run to the ends so that
+    strips of neighbouring cells merge."""
+    draw.box("tap", x1, y1, x2, y2)
+    draw.box("psdm" if kind == "ptap" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    draw.cuts("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, 0.17, 0.17)
+    end = 0.0 if abut else 0.04
+    draw.box("li", x1 + end, y1 + 0.04, x2 - end, y2 - 0.04)
+    if metal_at is None:
+        draw.cuts("mcon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, 0.17, 0.19)
+        draw.box("met1", x1 + end * 0.75, y1 + 0.03, x2 - end * 0.75, y2 - 0.03)
+    for x in metal_at or []:
+        draw.box("mcon", x - 0.085, y1 + 0.12, x + 0.085, y1 + 0.29)
+        draw.box("met1", x - 0.13, y1 + 0.03, x + 0.13, y2 - 0.03)
+
+
+def mim(draw, x, y, side, top_contact=True):
+    """cap_mim_m3_1 with its capm square at (x, y) to (x + side, y + side).
+
+    The met3 bottom plate overhangs by 0.2; the met4 top plate sits on a via3 array over the capm.
+    Returns the met4 top plate box.
+    """
+    draw.box("capm", x, y, x + side, y + side)
+    draw.box("met3", x - 0.2, y - 0.2, x + side + 0.2, y + side + 0.2)
+    if top_contact:
+        draw.cuts("via3", x + 0.3, y + 0.3, x + side - 0.3, y + side - 0.3, 0.2, 0.2)
+    return draw.box("met4", x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
+
+
+HEAD = 2.08  # poly head beyond the body, holding a 0.19 x 2.0 licon
+
+
+def poly_bar(draw, x, y, body):
+    """One res_high_po bar, 0.35 wide, body from y to y + body, heads below and above.
+
+    Returns the li boxes of the lower and upper head. The caller draws rpm, psdm and npc over its bars.
+    """
+    draw.box("poly", x, y - HEAD, x + RES_W, y + body + HEAD)
+    draw.box("polyres", x, y, x + RES_W, y + body)
+    draw.box("licon", x + 0.08, y - 2.0, x + 0.27, y)
+    draw.box("licon", x + 0.08, y + body, x + 0.27, y + body + 2.0)
+    lower = draw.box("li", x, y - HEAD, x + RES_W, y + 0.08)
+    upper = draw.box("li", x, y + body - 0.08, x + RES_W, y + body + HEAD)
+    return lower, upper
+
+
+def resistor_cover(draw, x1, y1, x2, y2):
+    """rpm, psdm and npc over a group of bars whose poly spans the box."""
+    draw.box("rpm", x1 - 0.46, y1 - 0.2, x2 + 0.46, y2 + 0.2)
+    draw.box("psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
+    draw.box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
+
+
+# Core
+
+def pair_row(draw, model, y0, finger_w, length, groups, flip):
+    """An ABBA row of one pair with a dummy gate at each end, centred on x = 0.
+
+    Pairs of fingers share a drain; groups of four pairs run A B B A. Without flip the gate straps lie
+    above the diffusion and the sources leave below it; with flip the row is drawn upside down.
+    Returns the row and, per pair, ("A" or "B", drain strip index, gate pad met1 box).
+    """
+    pairs = 4 * groups
+    count = 2 * pairs + 2
+    width = (count + 1) * SD + count * length
+    sign = -1 if flip else 1
+    diff_y = y0 if not flip else y0 - finger_w
+    strap_side = 0.5
+    row = finger_row(draw, model, -width / 2, diff_y, finger_w, length, count,
+                     gate_below=strap_side if flip else 0.2, gate_above=0.2 if flip else strap_side)
+    edge = row.top if not flip else row.y0
+    strap_y = edge + 0.17 if not flip else edge - 0.5
+
+    found = []
+    for pair in range(pairs):
+        role = "ABBA"[pair % 4]
+        left, right = row.gates[1 + 2 * pair], row.gates[2 + 2 * pair]
+        drain = 2 + 2 * pair
+        pad = gate_strap(draw, left - length / 2, right + length / 2, strap_y, [row.strips[drain]])[0]
+        found.append((role, drain, pad))
+
+    # Dummies: gate, both strips beside it and the pad on one met1 patch, all on the source net
+    for gate, outer, inner in ((0, 0, 1), (count - 1, count, count - 1)):
+        x = row.gates[gate]
+        pad = poly_contact(draw, x, strap_y + 0.165)
+        low, high = sorted((edge - sign * 0.4, pad[3] if not flip else pad[1]))
+        draw.box("met1", row.strips[min(outer, inner)] - 0.13, low, row.strips[max(outer, inner)] + 0.13, high)
+    return row, found
+
+
+def core(draw, groups_n, groups_p):
+    """abelia_core: nmos row at the bottom, pmos row at the top, the gate buses between them."""
+    n_bottom = 3.0
+    n_top = n_bottom + CORE_N_FINGER_W
+    p_bottom = n_top + 6.0
+    p_top = p_bottom + CORE_P_FINGER_W
+
+    nrow, npairs = pair_row(draw, "nfet_01v8_lvt", n_bottom, CORE_N_FINGER_W, CORE_N_L, groups_n, flip=False)
+    prow, ppairs = pair_row(draw, "pfet_01v8_lvt", p_top, CORE_P_FINGER_W, CORE_P_L, groups_p, flip=True)
+
+    # met2 buses (y ranges). Buses of opposite tank nets are narrow and kept apart, since every fF
+    # between tank_p and tank_n counts in full in the tank; the order mirrors between the rows.
+    buses = {
+        ("n", "source"): (n_bottom - 2.3, n_bottom - 0.8),
+        ("n", "drain_p"): (n_bottom + 0.8, n_bottom + 1.6),
+        ("n", "drain_n"): (n_bottom + 3.4, n_bottom + 4.2),
+        ("n", "gate_p"): (n_top + 0.8, n_top + 1.3),
+        ("n", "gate_n"): (n_top + 2.2, n_top + 2.7),
+        ("p", "gate_n"): (p_bottom - 2.7, p_bottom - 2.2),
+        ("p", "gate_p"): (p_bottom - 1.3, p_bottom - 0.8),
+        ("p", "drain_n"): (p_bottom + 0.8, p_bottom + 1.6),
+        ("p", "drain_p"): (p_bottom + 3.4, p_bottom + 4.2),
+        ("p", "source"): (p_top + 0.8, p_top + 2.3),
+    }
+    spans = {"n": (nrow.x0 - 0.5, nrow.x1 + 0.5), "p": (prow.x0 - 0.5, prow.x1 + 0.5)}
+    for (side, name), (low, high) in buses.items():
+        draw.box("met2", spans[side][0], low, spans[side][1], high)
+
+    for side, row, pairs in (("n", nrow, npairs), ("p", prow, ppairs)):
+        # Drains to their bus over the diffusion
+        for role, drain, pad in pairs:
+            low, high = buses[side, "drain_p" if role == "A" else "drain_n"]
+            x = row.strips[drain]
+            draw.via(1, x - 0.075, low + 0.1, x + 0.075, high - 0.1)
+        # Gate pads to their bus: A is gated by tank_n, B by tank_p
+        for role, drain, pad in pairs:
+            low, high = buses[side, "gate_n" if role == "A" else "gate_p"]
+            x = row.strips[drain]
+            if side == "n":
+                draw.box("met1", x - 0.13, pad[1], x + 0.13, high)
+            else:
+                draw.box("met1", x - 0.13, low, x + 0.13, pad[3])
+            draw.via(1, x - 0.075, low + 0.1, x + 0.075, high - 0.1)
+        # Sources (and the strips beside the dummies) out to the source bus
+        low, high = buses[side, "source"]
+        drains = {drain for _, drain, _ in pairs}
+        for index, x in enumerate(row.strips):
+            if index in drains:
+                continue
+            if side == "n":
+                draw.box("met1", x - 0.13, low, x + 0.13, row.y0 + 0.3)
+            else:
+                draw.box("met1", x - 0.13, row.top - 0.3, x + 0.13, high)
+            draw.via(1, x - 0.075, low + 0.15, x + 0.075, high - 0.15)
+
+    # Substrate tie under the tail bus, well tie above the vdd bus
+    tap_strip(draw, "ptap", nrow.x0 - 0.5, n_bottom - 3.0, nrow.x1 + 0.5, n_bottom - 2.59)
+    well_low, well_high = p_top + 2.59, p_top + 3.0
+    tap_strip(draw, "ntap", prow.x0 - 0.5, well_low, prow.x1 + 0.5, well_high)
+    draw.box("nwell", prow.x0 - 1.0, p_bottom - 0.18, prow.x1 + 1.0, well_high + 0.4)
+    draw.via(1, prow.x0 - 0.3, well_low + 0.13, prow.x1 + 0.3, well_high - 0.13)
+    draw.box("met2", prow.x0 - 0.5, buses["p", "source"][1], prow.x1 + 0.5, well_high)
+
+    # met3 straps tie each tank net's drain and gate buses across both rows
+    straps = []
+    for side_span, levels in ((spans["n"], ["n", "p"]), ((spans["p"][0], spans["n"][0] - 1.0), ["p"]),
+                              ((spans["n"][1] + 1.0, spans["p"][1]), ["p"])):
+        left, right = side_span[0] + 0.5, side_span[1] - 0.5
+        count = int((right - left) / 2.4) // 2 * 2
+        if count == 0:
+            continue
+        pitch = (right - left) / count
+        for i in range(count):
+            straps.append((left + (i + 0.5) * pitch, "pn"[i % 2], levels))
+    tank = {"p": (n_top + 0.2, n_top + 2.0), "n": (p_bottom - 2.0, p_bottom - 0.2)}
+    for x, net, levels in straps:
+        names = [(side, f"{kind}_{net}") for side in levels for kind in ("drain", "gate")]
+        low = min([buses[name][0] for name in names] + [tank[net][0]])
+        high = max([buses[name][1] for name in names] + [tank[net][1]])
+        draw.box("met3", x - 0.25, low, x + 0.25, high)
+        for name in names:
+            draw.via(2, x - 0.1, buses[name][0] + 0.1, x + 0.1, buses[name][1] - 0.1)
+
+    # Wide met4 tank buses over the middle, one via3 patch on each strap of its net
+    for net, (low, high) in tank.items():
+        draw.box("met4", spans["p"][0], low, spans["p"][1], high)
+    for x, net, levels in straps:
+        low, high = tank[net]
+        draw.via(3, x - 0.1, low + 0.2, x + 0.1, high - 0.2)
+
+    # Ports
+    draw.label("met4", "tank_p", 0, sum(tank["p"]) / 2)
+    draw.label("met4", "tank_n", 0, sum(tank["n"]) / 2)
+    draw.label("met2", "tail", 0, sum(buses["n", "source"]) / 2)
+    draw.label("met2", "vdd", 0, sum(buses["p", "source"]) / 2)
+    draw.label("met1", "vss", 0, n_bottom - 2.795)
+
+
+# Bank unit
+
+LINE_NAMES = ["vss"] + [f"gate{k}" for k in range(5)] + [f"bias{k}" for k in range(5)]
+
+
+def line_y(index):
+    """Bottom edge of a channel line; vss sits over the substrate tie, the rest 0.26 wide on a 0.42 pitch."""
+    return 0.1 if index == 0 else snap(0.75 + 0.42 * (index - 1))
+
+
+def line_centre(index):
+    return snap(0.3 if index == 0 else line_y(index) + 0.13)
+
+
+class UnitGeometry:
+    """Where the parts of a bank unit sit, from the device sizes. The pitch follows the MIM side and the switch."""
+
+    def __init__(self):
+        side = UNIT_MIM
+        self.side = side
+        self.finger = snap(UNIT_SWITCH_W / UNIT_SWITCH_FINGERS)
+        self.switch_width = (UNIT_SWITCH_FINGERS + 1) * SD + UNIT_SWITCH_FINGERS * UNIT_SWITCH_L
+        self.body = snap(UNIT_BIAS_L / UNIT_BIAS_BARS)
+        # Capm 1.05 off the centre line and 0.2 inside the plate's outer edge; plates 1.2 apart within and
+        # between units. The resistors clear the switch's diffusion by 1.0.
+        self.capm_inner = 1.05
+        self.bar_inner = snap(self.switch_width / 2 + 1.0)
+        self.bar_pitch = 0.56
+        bars_outer = self.bar_inner + (UNIT_BIAS_BARS - 1) * self.bar_pitch + RES_W
+        plate_half = self.capm_inner + side + 0.2
+        self.pitch_x = snap(2 * max(plate_half + 0.6, bars_outer + 0.46 + 0.42))
+        self.centre = self.pitch_x / 2
+        self.res_bottom = 5.3
+        self.bar_top = snap(self.res_bottom + self.body + 2 * HEAD)
+        plate_height = max(side + 0.4, self.finger + 0.6)
+        self.plate = (snap(self.bar_top - plate_height), self.bar_top)
+        self.switch_y = snap(sum(self.plate) / 2 - self.finger / 2)
+        self.pitch_y = snap(max(self.bar_top, self.switch_y + self.finger) + 0.6)
+
+
+def bank_unit(layout, name, geometry, bit):
+    """One unit: MIM, switch, MIM and the two bias resistors over its own slice of the channel.
+
+    bit is 0 to 4, or None for a dummy, whose every node is tied to vss so that LVS drops it.
+    """
+    draw = Drawing(layout, name)
+    g = geometry
+    cx = g.centre
+    dummy = bit is None
+
+    # Channel lines and the substrate tie under vss
+    for index in range(len(LINE_NAMES)):
+        low = line_y(index)
+        draw.box("met2", 0, low, g.pitch_x, low + (0.4 if index == 0 else 0.26))
+    tap_strip(draw, "ptap", 0, 0.1, g.pitch_x, 0.51, abut=True)
+    for x in (0.8, g.pitch_x / 2, g.pitch_x - 0.8):
+        draw.via(1, x - 0.075, 0.225, x + 0.075, 0.375)
+
+    def to_line(x, top, index):
+        """met1 stub from top down to a channel line, with one via1 on it."""
+        y = line_centre(index)
+        draw.box("met1", x - 0.13, y - 0.16, x + 0.13, top)
+        draw.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+    # Switch: strips p n p n, gates joined below the diffusion
+    left = cx - g.switch_width / 2
+    row = finger_row(draw, "nfet_01v8", left, g.switch_y, g.finger, UNIT_SWITCH_L, UNIT_SWITCH_FINGERS,
+                     gate_below=0.5, gate_above=0.2)
+    strap_y = g.switch_y - 0.5
+    pad = gate_strap(draw, row.gates[0] - UNIT_SWITCH_L / 2, row.gates[-1] + UNIT_SWITCH_L / 2, strap_y, [cx])[0]
+    to_line(cx, pad[3], 0 if dummy else 1 + bit)
+
+    # Substrate tie under the gate strap, held within the 15 um latch-up reach of the switch
+    tie_low = g.switch_y - 1.3
+    tap_strip(draw, "ptap", cx - 0.9, tie_low, cx + 0.9, tie_low + 0.41, metal_at=(cx - 0.55, cx + 0.55))
+    for x in (cx - 0.55, cx + 0.55):
+        draw.box("met1", x - 0.13, line_centre(0) - 0.16, x + 0.13, tie_low + 0.38)
+        draw.box("via1", x - 0.075, line_centre(0) - 0.075, x + 0.075, line_centre(0) + 0.075)
+    nodes = {"p": row.strips[0::2], "n": row.strips[1::2]}
+
+    # MIMs: each bottom plate reaches 0.45 past its capm toward the centre, for the via2 and via3 columns
+    plate_low, plate_high = g.plate
+    capm_low = plate_low + 0.2 + (plate_high - plate_low - 0.4 - g.side) / 2
+    tops = {}
+    for net, sign in (("p", -1), ("n", 1)):
+        inner = cx + sign * g.capm_inner
+        outer = inner + sign * g.side
+        x1, x2 = sorted((inner, outer))
+        tops[net] = mim(draw, x1, capm_low, g.side, top_contact=True)
+        draw.box("met3", min(x1 - 0.2, cx + sign * 0.6), plate_low, max(x2 + 0.2, cx + sign * 0.6), plate_high)
+
+    # Straps p n p n from the top join the strips of each node and reach the plates
+    via_x = {"p": cx - 0.765, "n": cx + 0.765}
+    for fraction, net in ((0.375, "p"), (0.125, "n"), (-0.125, "p"), (-0.375, "n")):
+        y = snap(g.switch_y + g.finger / 2 + fraction * g.finger)
+        xs = nodes[net] + [via_x[net]]
+        draw.box("met2", min(xs) - 0.185, y - 0.2, max(xs) + 0.185, y + 0.2)
+        for x in nodes[net]:
+            draw.via(1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        draw.via(2, via_x[net] - 0.1, y - 0.1, via_x[net] + 0.1, y + 0.1)
+
+    # Bias resistors: bar 1 next to the switch, jumpers alternately below and above
+    body_low = g.res_bottom + HEAD
+    for net, sign in (("p", -1), ("n", 1)):
+        bars = []
+        for k in range(UNIT_BIAS_BARS):
+            inner_edge = cx + sign * (g.bar_inner + k * g.bar_pitch)
+            x = inner_edge if sign > 0 else inner_edge - RES_W
+            bars.append((x, poly_bar(draw, x, body_low, g.body)))
+        xs = [x for x, _ in bars]
+        resistor_cover(draw, min(xs), g.res_bottom, max(xs) + RES_W, g.bar_top)
+        for k in range(UNIT_BIAS_BARS - 1):
+            lower = k % 2 == 0
+            (xa, heads_a), (xb, heads_b) = bars[k], bars[k + 1]
+            head = heads_a[0] if lower else heads_a[1]
+            draw.box("li", min(xa, xb), head[1], max(xa, xb) + RES_W, head[3])
+
+        # Bar 1's upper head to the outer strip of its node
+        x, (lower, upper) = bars[0]
+        draw.cuts("mcon", x + 0.09, upper[1] + 0.1, x + 0.26, upper[3] - 0.1, 0.17, 0.19)
+        draw.box("met1", x + 0.03, upper[1] + 0.05, x + 0.32, upper[3] - 0.05)
+        strip = nodes[net][0] if net == "p" else nodes[net][-1]
+        bridge_low, bridge_high = plate_high - 1.2, plate_high - 0.6
+        draw.box("met1", min(x, strip), bridge_low, max(x + RES_W, strip), bridge_high)
+
+        # The last bar's lower head to the bias line
+        x, (lower, upper) = bars[-1]
+        draw.cuts("mcon", x + 0.09, lower[1] + 0.1, x + 0.26, lower[3] - 0.1, 0.17, 0.19)
+        draw.box("met1", x + 0.03, lower[1] + 0.05, x + 0.32, lower[3] - 0.05)
+        to_line(x + RES_W / 2, lower[1] + 0.5, 0 if dummy else 6 + bit)
+
+    if dummy:
+        # Straps, gate and both plates of a dummy go to vss
+        top_strap = snap(g.switch_y + g.finger / 2 + 0.375 * g.finger)
+        draw.box("met2", cx - 0.13, pad[1], cx + 0.13, top_strap + 0.2)
+        draw.via(1, cx - 0.075, pad[1] + 0.07, cx + 0.075, pad[3] - 0.07)
+        centre = g.switch_y + g.finger / 2
+        for net, sign in (("p", -1), ("n", 1)):
+            x = cx + sign * 0.76
+            edge = tops[net][2] if net == "p" else tops[net][0]
+            for offset in (-1.1, 0.0, 1.1):
+                y = snap(centre + offset)
+                draw.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+                draw.box("met4", min(edge, x - 0.165), y - 0.165, max(edge, x + 0.165), y + 0.165)
+    else:
+        # Top plates up to the tank buses
+        for net in ("p", "n"):
+            x1, y1, x2, y2 = tops[net]
+            xm, ym = (x1 + x2) / 2, (y1 + y2) / 2
+            draw.via(4, xm - 1.2, ym - 1.2, xm + 1.2, ym + 1.2)
+    return draw
+
+
+# Cells
+
+def write(layout, cell, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(path), options)
+
+
+def probe_unit(layout, geometry):
+    """A lone bank unit of bit 0 with stubs of tank bus, for extraction while sizing."""
+    unit = bank_unit(layout, "probe_unit_b0", geometry, 0)
+    top = Drawing(layout, "probe_unit")
+    top.place(unit, 0, 0)
+    cx, g = geometry.centre, geometry
+    low, high = g.plate
+    for net, sign in (("tank_p", -1), ("tank_n", 1)):
+        x = cx + sign * (g.capm_inner + g.side / 2)
+        top.box("met5", x - 2.0, low - 1.0, x + 2.0, high + 1.0)
+        top.label("met5", net, x, (low + high) / 2)
+    names = {"vss": 0, "gate": 1, "bias": 6}
+    for name, index in names.items():
+        top.label("met2", name, 0.3, line_centre(index))
+    for k in range(1, 5):
+        top.label("met2", f"gate{k}", 0.3, line_centre(1 + k))
+        top.label("met2", f"bias{k}", 0.3, line_centre(6 + k))
+    top.label("met1", "switch_p", cx - geometry.switch_width / 2 + SD / 2, g.switch_y + g.finger / 2)
+    top.label("met1", "switch_n", cx + geometry.switch_width / 2 - SD / 2, g.switch_y + g.finger / 2)
+    return top
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/layout")
+    parser.add_argument("--probe", action="store_true", help="also write the unit and core slice used for sizing")
+    args = parser.parse_args()
+    out = Path(args.out)
+    geometry = UnitGeometry()
+
+    if args.probe:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        write(layout, probe_unit(layout, geometry), out / "probe_unit.gds")
+        layout = db.Layout()
+        layout.dbu = 0.001
+        draw = Drawing(layout, "probe_core")
+        core(draw, 1, 1)
+        write(layout, draw, out / "probe_core.gds")
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw = Drawing(layout, "abelia_core")
+    core(draw, CORE_N_FINGERS // 4, CORE_P_FINGERS // 4)
+    write(layout, draw, out / "abelia_core.gds")
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    write(layout, bank(layout, geometry), out / "abelia_bank.gds")
+
+
+
+# Bank array
+
+SPINE_ORDER = ["vss"] + [name for k in range(5) for name in (f"gate{k}", f"bias{k}")]
+SPINE_PITCH = 1.0
+
+
+def spine_x(name):
+    """x of a spine line; vss runs nearest the array."""
+    return snap(-2.5 - SPINE_PITCH * SPINE_ORDER.index(name))
+
+
+def line_via(draw, x, y):
+    """via2 from a 0.26 um met2 line up to a met3 spine line, on a local widening of the line."""
+    draw.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    draw.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    draw.box("met3", x - 0.25, y - 0.165, x + 0.25, y + 0.165)
+
+
+def bank_array(layout, draw, geometry):
+    """The 4 by 8 units inside a ring of dummies, their tank buses and the spine that joins the channels.
+
+    Returns the spine's lower end, which the drivers reach.
+    """
+    g = geometry
+    cells = {bit: bank_unit(layout, f"bank_unit_b{bit}", g, bit) for bit in range(5)}
+    cells[None] = bank_unit(layout, "bank_unit_dummy", g, None)
+    rows, columns = len(BANK_MAP) + 2, len(BANK_MAP[0]) + 2
+    for row in range(rows):
+        for column in range(columns):
+            inner = 0 < row < rows - 1 and 0 < column < columns - 1
+            mark = BANK_MAP[rows - 2 - row][column - 1] if inner else "S"
+            bit = None if mark == "S" else int(mark)
+            draw.place(cells[bit], column * g.pitch_x, row * g.pitch_y)
+    width, height = columns * g.pitch_x, rows * g.pitch_y
+
+    # Tank buses on met5, tank_p's header above the array and tank_n's below it
+    headers = {"tank_p": (height + 1.6, height + 5.6), "tank_n": (-5.6, -1.6)}
+    for column in range(columns):
+        for net, sign in (("tank_p", -1), ("tank_n", 1)):
+            x = column * g.pitch_x + g.centre + sign * (g.capm_inner + g.side / 2)
+            low, high = (0, headers[net][1]) if net == "tank_p" else (headers[net][0], height)
+            draw.box("met5", x - 2.0, low, x + 2.0, high)
+    for net, (low, high) in headers.items():
+        draw.box("met5", 0, low, width, high)
+        draw.label("met5", net, width / 2, (low + high) / 2)
+
+    # Channel lines run on into the spine; each spine line picks up its own line in every row
+    left = spine_x(SPINE_ORDER[-1]) - 0.5
+    for row in range(rows):
+        for index, name in enumerate(LINE_NAMES):
+            low = row * g.pitch_y + line_y(index)
+            draw.box("met2", left, low, 0, low + (0.4 if index == 0 else 0.26))
+            line_via(draw, spine_x(name), row * g.pitch_y + line_centre(index))
+    return width, height
+
+
+# Bank periphery: bit drivers, enable buffer, divider and decap in one row below the array
+
+PERIPHERY_SD = 0.7          # wide strips leave room for three met1 stubs a device
+DEVICE_PITCH = 2.8          # pmos sit half a pitch off the nmos, so their stubs never share an x
+N_TOP, P_BOTTOM, P_RAIL = 2.5, 9.9, 13.5
+TRACK_BOTTOM = 3.4
+TRACKS = ["local_in", "local_out", "tap", "tap_supply"] + [f"gate{k}" for k in range(5)] + [f"bias{k}" for k in range(5)]
+MAX_FINGER = {"n": 1.5, "p": 3.0}
+
+
+def track_of(net):
+    if net.startswith(("code_b", "enable_b")):
+        return "local_out"
+    if net.startswith(("code", "enable")):
+        return "local_in"
+    return net
+
+
+def track_centre(net, y0):
+    return snap(y0 + TRACK_BOTTOM + 0.42 * TRACKS.index(track_of(net)) + 0.13)
+
+
+def select_devices(k):
+    """abelia_bank_select for bit k: (row, model, left strip, gate, right strip, width, length)."""
+    return [
+        ("n", "nfet_01v8", "vss", f"code{k}", f"code_b{k}", 0.42, 0.15),
+        ("n", "nfet_01v8", "vss", f"code_b{k}", f"gate{k}", SELECT_WN[k], 0.15),
+        ("n", "nfet_01v8", "vss", f"gate{k}", f"bias{k}", 0.42, 0.15),
+        ("n", "nfet_01v8_lvt", "tap", f"code_b{k}", f"bias{k}", 0.42, 0.15),
+        ("p", "pfet_01v8", "vdd", f"code{k}", f"code_b{k}", 0.84, 0.15),
+        ("p", "pfet_01v8", "vdd", f"code_b{k}", f"gate{k}", SELECT_WP[k], 0.15),
+        ("p", "pfet_01v8_lvt", "tap", f"gate{k}", f"bias{k}", 0.42, 0.35),
+    ]
+
+
+ENABLE_BUFFER = [
+    ("n", "nfet_01v8", "vss", "enable", "enable_b", 0.42, 0.15),
+    ("n", "nfet_01v8", "vss", "enable_b", "tap_supply", 0.42, 0.15),
+    ("p", "pfet_01v8", "vdd", "enable", "enable_b", 0.84, 0.15),
+    ("p", "pfet_01v8", "vdd", "enable_b", "tap_supply", 8.0, 0.15),
+]
+
+
+def periphery_device(draw, row, model, x, y0, width, length, nets, pins):
+    """One single-gate device centred at x; nets are (left strip, gate, right strip)."""
+    sd = PERIPHERY_SD
+    left_x = x - length / 2 - sd
+    if row == "n":
+        low = y0 + N_TOP - width
+        device = finger_row(draw, model, left_x, low, width, length, 1, gate_below=0.2, gate_above=0.35, sd=sd)
+        pad = poly_contact(draw, x, y0 + N_TOP + 0.35)
+    else:
+        low = y0 + P_BOTTOM
+        device = finger_row(draw, model, left_x, low, width, length, 1, gate_below=0.35, gate_above=0.2, sd=sd)
+        pad = poly_contact(draw, x, y0 + P_BOTTOM - 0.35)
+    rail = "vss" if row == "n" else "vdd"
+    strip_reach = low + width - 0.2 if row == "n" else low + 0.2
+    for net, px, reach in ((nets[0], device.strips[0], strip_reach),
+                           (nets[1], x, pad[1] if row == "n" else pad[3]),
+                           (nets[2], device.strips[1], strip_reach)):
+        if net == rail:
+            if row == "n":
+                draw.box("met1", px - 0.13, y0 + 0.2, px + 0.13, low + 0.2)
+            else:
+                draw.box("met1", px - 0.13, low + width - 0.2, px + 0.13, y0 + P_RAIL + 0.2)
+            continue
+        y = track_centre(net, y0)
+        draw.box("met1", px - 0.13, min(y - 0.16, reach), px + 0.13, max(y + 0.16, reach))
+        draw.box("via1", px - 0.075, y - 0.075, px + 0.075, y + 0.075)
+        pins.setdefault(net, []).append(px)
+
+
+def divider(draw, x, y0, pins):
+    """12 res_high_po bars of DIVIDER_BAR_L in series, tap_supply to vss, tap between bars 6 and 7."""
+    bottom = y0 + 1.2 + HEAD
+    bars = []
+    for k in range(12):
+        bx = x + k * 0.56
+        bars.append((bx, poly_bar(draw, bx, bottom, DIVIDER_BAR_L)))
+    resistor_cover(draw, x, bottom - HEAD, x + 11 * 0.56 + RES_W, bottom + DIVIDER_BAR_L + HEAD)
+    for k in range(11):
+        (xa, heads), (xb, _) = bars[k], bars[k + 1]
+        head = heads[0] if k % 2 == 0 else heads[1]
+        draw.box("li", xa, head[1], xb + RES_W, head[3])
+
+    def contact(bx, head):
+        draw.cuts("mcon", bx + 0.09, head[1] + 0.3, bx + 0.26, head[3] - 0.3, 0.17, 0.19)
+        return draw.box("met1", bx + 0.03, head[1] + 0.25, bx + 0.32, head[3] - 0.25)
+
+    # Bar 1's upper head is tap_supply, the jumper over bars 6 and 7 is tap, bar 12's upper head is vss
+    for net, (bx, heads) in (("tap_supply", bars[0]), ("tap", bars[5]), ("vss", bars[11])):
+        pad = contact(bx, heads[1])
+        px = bx + RES_W / 2
+        if net == "vss":
+            draw.box("met1", px - 0.13, y0 + 0.2, px + 0.13, pad[3])
+            continue
+        y = track_centre(net, y0)
+        draw.box("met1", px - 0.13, y - 0.16, px + 0.13, pad[3])
+        draw.box("via1", px - 0.075, y - 0.075, px + 0.075, y + 0.075)
+        pins.setdefault(net, []).append(px)
+    return x + 11 * 0.56 + RES_W
+
+
+def decap(draw, x, y0, pins):
+    """DECAP_MIM MIM from tap (top plate) to vss. The bottom plate drops to the vss rail on its right,
+    and the top plate reaches tap's track through a met3 island 1.5 um clear of the plate."""
+    side = DECAP_MIM
+    capm_low = y0 + 0.6
+    top = mim(draw, x + 0.2, capm_low, side)
+    plate_right = x + side + 1.2
+    draw.box("met3", x, capm_low - 0.2, plate_right, capm_low + side + 0.2)
+    column = plate_right - 0.4
+    # The vss drop stays below the tracks, which pass under the plate
+    drop_top = y0 + TRACK_BOTTOM - 0.4
+    draw.via(2, column - 0.1, capm_low + 0.2, column + 0.1, drop_top - 0.1)
+    draw.box("met2", column - 0.2, y0 + 0.2, column + 0.2, drop_top)
+    draw.via(1, column - 0.075, y0 + 0.2, column + 0.075, y0 + 0.35)
+    island = plate_right + 1.5
+    y = track_centre("tap", y0)
+    draw.box("met4", top[2] - 0.5, y - 0.4, island + 0.4, y + 0.4)
+    draw.via(3, island - 0.1, y - 0.1, island + 0.1, y + 0.1)
+    draw.via(2, island - 0.1, y - 0.1, island + 0.1, y + 0.1)
+    draw.box("met3", island - 0.3, y - 0.3, island + 0.3, y + 0.3)
+    pins.setdefault("tap", []).append(island)
+    return island + 1.0
+
+
+def periphery(draw, x0, y0, spine_top):
+    """The drivers, the enable buffer, the divider and the decap, left to right from x0, vss rail at y0."""
+    pins = {}
+    slot = 0
+    for group in [select_devices(k) for k in range(5)] + [ENABLE_BUFFER]:
+        used = {"n": 0, "p": 0}
+        for row, model, left, gate, right, width, length in group:
+            fingers = max(1, -int(-width // MAX_FINGER[row]))
+            for _ in range(fingers):
+                x = x0 + (slot + used[row] + 0.5) * DEVICE_PITCH + (DEVICE_PITCH / 2 if row == "p" else 0)
+                used[row] += 1
+                periphery_device(draw, row, model, x, y0, snap(width / fingers), length, (left, gate, right), pins)
+        slot += max(used["n"], used["p"] + 1) + 1
+    x = x0 + slot * DEVICE_PITCH + 1.0
+    x = divider(draw, x, y0, pins) + 2.0
+    right = decap(draw, x, y0, pins)
+
+    # Track segments, the outputs run on to their spine lines
+    for net, xs in pins.items():
+        y = track_centre(net, y0)
+        ends = xs + ([spine_x(net)] if net in SPINE_ORDER else [])
+        draw.box("met2", min(ends) - 0.2, y - 0.13, max(ends) + 0.2, y + 0.13)
+        if net in SPINE_ORDER:
+            line_via(draw, spine_x(net), y)
+            draw.box("met3", spine_x(net) - 0.25, y - 0.165, spine_x(net) + 0.25, spine_top)
+        if net.startswith("code") and not net.startswith("code_b") or net == "enable":
+            draw.label("met2", net, min(xs), y)
+
+    # Rails: substrate tie with vss, well tie with vdd, and the vss spine line down to the rail
+    left = spine_x(SPINE_ORDER[-1]) - 0.5
+    tap_strip(draw, "ptap", left, y0, right, y0 + 0.41)
+    tap_strip(draw, "ntap", x0, y0 + P_RAIL, x0 + slot * DEVICE_PITCH, y0 + P_RAIL + 0.41)
+    draw.box("nwell", x0 - 0.5, y0 + P_BOTTOM - 0.7, x0 + slot * DEVICE_PITCH + 0.5, y0 + P_RAIL + 0.8)
+    vss_x = spine_x("vss")
+    draw.box("met3", vss_x - 0.25, y0 + 0.1, vss_x + 0.25, spine_top)
+    draw.via(2, vss_x - 0.1, y0 + 0.1, vss_x + 0.1, y0 + 0.3)
+    draw.via(1, vss_x - 0.075, y0 + 0.13, vss_x + 0.075, y0 + 0.28)
+    draw.label("met1", "vss", (left + right) / 2, y0 + 0.2)
+    draw.label("met1", "vdd", x0 + 1.0, y0 + P_RAIL + 0.2)
+    return right
+
+
+def bank(layout, geometry):
+    draw = Drawing(layout, "abelia_bank")
+    width, height = bank_array(layout, draw, geometry)
+    y0 = -6.0 - (P_RAIL + 0.8)
+    spine_top = (len(BANK_MAP) + 1) * geometry.pitch_y + line_centre(len(LINE_NAMES) - 1) + 0.2
+    periphery(draw, 0.0, y0, spine_top)
+    return draw
+
+
+if __name__ == "__main__":
+    main()
