@@ -1,11 +1,12 @@
 # abelia-tank
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 L ?= 3.73n
 F ?= 2.44e9
 
 COSIM := build/cosim/abelia_cal_cosim.so
 
-.PHONY: all coil coil-check cosim typical test clean
+.PHONY: all coil coil-check cosim typical layout extract test clean
 
 all: coil-check cosim
 
@@ -29,6 +30,17 @@ $(COSIM): rtl/abelia_cal.sv sim/abelia_cal_cosim.v
 # whole circuit from reset with the 64-cycle window, at tt
 typical: cosim
 	signoff sim signoff/abelia.toml selfcal --corner tt
+
+# drawn core and bank, and their pictures in doc/
+layout:
+	$(KLAYOUT_PYTHON) layout/draw_core.py --out build/layout
+	for cell in abelia_core abelia_bank; do \
+	  klayout -zz -r layout/snapshot.py -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
+	done
+
+# netlists of the drawn cells with their wiring capacitance, in build/extracted
+extract: layout
+	signoff extract signoff/abelia_layout.toml
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -17,11 +17,6 @@ xswitch switch_p gate switch_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=14 nf=3
 * closely, at 6 more devices a unit in every whole-circuit run.
 xbias_p switch_p bias vss sky130_fd_pr__res_high_po w=0.35 l=80
 xbias_n switch_n bias vss sky130_fd_pr__res_high_po w=0.35 l=80
-
-* Wire loads (estimates): MIM bottom plate and switch strap, gate strap
-cwire_p switch_p vss 1.5f
-cwire_n switch_n vss 1.5f
-cwire_gate gate vss 0.5f
 .ends abelia_bank_unit
 
 * Bit driver and bias select
@@ -44,10 +39,6 @@ xpass_n tap code_b bias vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpass_p tap gate bias vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* Wire loads (estimates)
-cwire_code_b code_b vss 0.5f
-cwire_bias bias vss 2f
 .ends abelia_bank_select
 
 .subckt abelia_bank tank_p tank_n code0 code1 code2 code3 code4 enable vdd vss
@@ -130,9 +121,4 @@ xunit4_12 tank_p tank_n gate4 bias4 vss abelia_bank_unit
 xunit4_13 tank_p tank_n gate4 bias4 vss abelia_bank_unit
 xunit4_14 tank_p tank_n gate4 bias4 vss abelia_bank_unit
 xunit4_15 tank_p tank_n gate4 bias4 vss abelia_bank_unit
-
-* Wire loads (estimates): tank bus across the array, tap
-cwire_tank_p tank_p vss 8f
-cwire_tank_n tank_n vss 8f
-cwire_tap tap vss 5f
 .ends abelia_bank

@@ -17,9 +17,4 @@ xp1 tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=64
 xp2 tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=64
 + ad=46.4 as=47.85 pd=338.6 ps=349.2
 
-* wiring, estimated
-cw_p tank_p vss 12f
-cw_n tank_n vss 12f
-cw_tail tail vss 8f
-
 .ends abelia_core

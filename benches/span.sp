@@ -1,5 +1,10 @@
 abelia_vco span: oscillation frequency at codes 0 and 31
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include analog/abelia_coil.spice
+.include analog/abelia_tail.spice
+.include analog/abelia_buffer.spice
+.include analog/abelia_clock_input.spice
+.include analog/abelia_divider.spice
 .include analog/abelia_vco.spice
 .include benches/kick.spice
 .option num_threads=1

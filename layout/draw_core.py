@@ -520,7 +520,7 @@ def bank_unit(layout, name, geometry, bit):
         for net in ("p", "n"):
             x1, y1, x2, y2 = tops[net]
             xm, ym = (x1 + x2) / 2, (y1 + y2) / 2
-            draw.via(4, xm - 1.2, ym - 1.2, xm + 1.2, ym + 1.2)
+            draw.via(4, xm - 0.4, ym - 1.2, xm + 0.4, ym + 1.2)
     return draw
 
 
@@ -617,18 +617,26 @@ def bank_array(layout, draw, geometry):
             inner = 0 < row < rows - 1 and 0 < column < columns - 1
             mark = BANK_MAP[rows - 2 - row][column - 1] if inner else "S"
             bit = None if mark == "S" else int(mark)
-            draw.place(cells[bit], column * g.pitch_x, row * g.pitch_y)
+            # Odd columns are mirrored, so neighbouring columns face each other with like buses and
+            # each unit's partner across the centre sees its own unit turned half a turn.
+            if column % 2:
+                draw.place(cells[bit], (column + 1) * g.pitch_x, row * g.pitch_y, mirror=True, rotate=180)
+            else:
+                draw.place(cells[bit], column * g.pitch_x, row * g.pitch_y)
     width, height = columns * g.pitch_x, rows * g.pitch_y
 
-    # Tank buses on met5, tank_p's header above the array and tank_n's below it
-    headers = {"tank_p": (height + 1.6, height + 5.6), "tank_n": (-5.6, -1.6)}
-    for column in range(columns):
+    # Tank buses on met5, one a MIM column, tank_p's header above the array and tank_n's below it.
+    # The buses are the minimum 1.6 um wide and leave the dummy columns bare: at 4 um over every
+    # column, all drawn alike, they put 136 fF between tank_p and tank_n and 110 fF from each to vss.
+    headers = {"tank_p": (height + 1.6, height + 3.6), "tank_n": (-3.6, -1.6)}
+    for column in range(1, columns - 1):
         for net, sign in (("tank_p", -1), ("tank_n", 1)):
+            sign = -sign if column % 2 else sign
             x = column * g.pitch_x + g.centre + sign * (g.capm_inner + g.side / 2)
-            low, high = (0, headers[net][1]) if net == "tank_p" else (headers[net][0], height)
-            draw.box("met5", x - 2.0, low, x + 2.0, high)
+            low, high = (g.pitch_y, headers[net][1]) if net == "tank_p" else (headers[net][0], height - g.pitch_y)
+            draw.box("met5", x - 0.8, low, x + 0.8, high)
     for net, (low, high) in headers.items():
-        draw.box("met5", 0, low, width, high)
+        draw.box("met5", g.pitch_x, low, width - g.pitch_x, high)
         draw.label("met5", net, width / 2, (low + high) / 2)
 
     # Channel lines run on into the spine; each spine line picks up its own line in every row

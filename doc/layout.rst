@@ -1,0 +1,181 @@
+Layout
+======
+
+The core and the capacitor bank are drawn by ``layout/draw_core.py``, a
+klayout.db script that builds every device from the kit's layers (the kit's
+KLayout PCells do not load here). ``make layout`` writes
+``build/layout/abelia_core.gds`` and ``build/layout/abelia_bank.gds`` and the
+pictures in ``doc/``, and ``make extract`` writes the extracted netlists to
+``build/extracted/``. Both cells are checked in ``signoff/abelia_layout.toml``.
+Every device size is a constant at the top of the script, so a new size is one
+edit and a rerun.
+
+.. image:: abelia_core.png
+.. image:: abelia_bank.png
+
+Core
+----
+
+Each pair sits in one row of fingers 5 um wide: the nfet_01v8_lvt pair (24
+fingers a side, L 0.15) at the bottom and the pfet_01v8_lvt pair (64 fingers a
+side, L 0.35) at the top. Two fingers share a drain, and the pairs of fingers
+run A B B A along the row, so each side's centroid is the row's centre. A
+dummy gate at each end is tied to the row's source rail together with both
+strips beside it, so LVS drops it.
+
+Sources leave the row away from the middle, to the tail bus (nmos) or the vdd
+bus (pmos). Each row's drains land on two met2 buses over the diffusion, and
+its gate straps on two met2 buses in the middle. The order of the buses is
+mirrored between the rows with tank_p and tank_n swapped, and met3 straps join
+each tank net's buses across both rows. Two met4 buses over the middle carry
+the tank ports. A substrate tie runs under the tail bus and a well tie above
+the vdd bus.
+
+Buses of opposite tank nets are kept narrow and apart, because every fF between
+tank_p and tank_n counts in full in the tank. The first draw had them 2 um wide
+and 0.6 um apart, which gave 11.9 fF between the tank nets in the slice below
+against 7.4 fF now.
+
+=======  =====  ================================================
+Port     Metal  Where
+=======  =====  ================================================
+tank_p   met4   lower bus over the middle
+tank_n   met4   upper bus over the middle
+tail     met2   bus under the nmos row
+vdd      met2   bus over the pmos row, tied to the well
+vss      met1   substrate tie under the tail bus
+=======  =====  ================================================
+
+Bank
+----
+
+A unit is drawn mirror-symmetric about its centre line. The two MIMs sit side
+by side with their top plates under the tank buses, and the switch lies on the
+centre line under the gap between the bottom plates. Its three fingers give
+strips p n p n, and four met2 straps join the strips of each node and reach the
+bottom plate's via2 column. Each bias resistor is seven bars of 80/7 um joined
+by li jumpers, under its MIM, with bar 1 beside the switch and the last bar's
+lower head dropping to the bit's bias line. Below each row of units runs a
+channel of met2 lines (vss over the substrate tie, gate0 to gate4, bias0 to
+bias4), and every unit drops its gate and bias stubs onto its own bit's lines.
+
+The unit pitch follows the sizes. Across, it is twice the larger of
+``1.05 + UNIT_MIM + 0.8`` (capm, plate overhang and half the plate spacing) and
+the resistor span beside the switch. Up, it is the resistor bars and the
+channel, ``5.3 + 80/7 + 4.16 + 0.6``, until the switch finger grows past the
+plate. The table gives the pitch for the sizes that the wider band may need.
+
+=========  ==========  ===  ===============
+MIM (um)   switch (um)  nf   pitch (um)
+=========  ==========  ===  ===============
+4.8        14           3    13.3 x 21.49
+5.0        14           3    13.7 x 21.49
+5.6        17           3    14.9 x 21.49
+5.6        17           4    14.9 x 21.49
+=========  ==========  ===  ===============
+
+The 31 units and one spare fill a 4 by 8 array inside a ring of dummy units.
+Units of bits 1 to 4 come in pairs placed point-symmetrically about the
+array's centre, so the centroid of every one of those bits is the centre. Bit 0
+and the spare take two of the four cells at the centre. The map below shows
+the bit of each unit, top row first (S is the spare, d a dummy).
+
+::
+
+    d d d d d d d d d d
+    d 4 4 4 3 3 4 4 4 d
+    d 4 3 2 0 1 2 3 4 d
+    d 4 3 2 1 S 2 3 4 d
+    d 4 4 4 3 3 4 4 4 d
+    d d d d d d d d d d
+
+Every odd column is drawn mirrored, so neighbouring columns face each other
+with buses of the same net. Each unit's partner across the centre then sees its
+unit turned half a turn, tank_p for tank_n. The tank buses are met5 at the
+minimum width of 1.6 um, one over each MIM column, and leave the dummy columns
+bare. tank_p's buses rise to a header above the array and tank_n's fall to one
+below it, so both nets see the same wire. Drawn 4 um wide over every column
+and all alike, the buses gave 136 fF between tank_p and tank_n and 113 fF from
+each to vss. Now the figures are 23 fF and 54 to 58 fF.
+
+The spare and the dummies are drawn like a unit but with every node on vss:
+the switch's strips, its gate, the bias ends and both plates of each MIM (the
+top plate through via3 onto its own bottom plate). Each of their devices then
+has all its terminals on one net and LVS drops it, so the schematic needs no
+line for them.
+
+A spine of met3 lines on the array's left picks up each channel line in every
+row and runs down to the drivers. Under the array, in one row, sit the five
+bit drivers (abelia_bank_select, one single-gate device per finger), the enable
+buffer, the divider of twelve 3 um bars with the tap between bars 6 and 7, and
+the 14 um decap. Their nets run on met2 tracks between the nmos and the pmos
+row.
+
+=============  =====  ===================================
+Port           Metal  Where
+=============  =====  ===================================
+tank_p         met5   header above the array
+tank_n         met5   header below the array
+code0..code4   met2   each bit driver's input track
+enable         met2   the enable buffer's input track
+vdd            met1   well tie over the drivers
+vss            met1   substrate tie under the drivers
+=============  =====  ===================================
+
+Extracted capacitance of a unit and a core slice
+------------------------------------------------
+
+A lone unit of bit 0 and a core slice (one A B B A group a row, with its
+dummies) were drawn with ``layout/draw_core.py --probe`` and extracted with
+capacitance only through a scratch configuration of kind analog. The figures
+are Magic's wiring capacitance on the extracted layout, with the device models'
+own capacitances not included. Caps to the other channel lines (gate1 to gate4,
+bias1 to bias4) are shown apart, and so are caps to the inner nodes of the bias
+resistors.
+
+=====================  =========
+Unit, between          fF
+=====================  =========
+switch_p, switch_n     2.98
+tank_p, switch_p       2.41
+tank_n, switch_n       2.41
+switch_p, vss          1.50
+switch_n, vss          1.50
+switch_p, resistor     0.55
+switch_n, resistor     0.55
+gate, switch_p         0.24
+gate, switch_n         0.25
+gate, vss              4.57
+gate, other lines      1.69
+bias, vss              1.40
+bias, other lines      3.26
+bias, resistor         0.77
+tank_p, tank_n         0.48
+tank_p, vss            0.93
+tank_n, vss            0.93
+=====================  =========
+
+Most of the 2.98 fF between the switch nodes is the li and met1 of
+neighbouring strips along the 4.7 um fingers. Without met1 on the strips it is
+2.08 fF, but li alone adds several ohms to each node. For an off unit this
+coupling counts about four times as much as the same capacitance to ground.
+
+The slice holds 8 active fingers a row. Differences between slices of one and
+two groups give the share of one more finger.
+
+=================  ===========  ======================  ======================
+Between            slice (fF)   per nmos finger (fF)    per pmos finger (fF)
+=================  ===========  ======================  ======================
+tank_p, tank_n     7.43         0.23                    0.40
+tank_p, tail       4.49         0.48                    0.00
+tank_n, tail       4.31         0.47                    0.00
+tank_p, vdd        4.54         0.00                    0.47
+tank_n, vdd        4.38         0.00                    0.46
+tank_p, vss        2.17         0.05                    0.07
+tank_n, vss        2.44         0.07                    0.10
+=================  ===========  ======================  ======================
+
+The full core extracts to 84 fF between tank_p and tank_n, 60 to 63 fF from each
+to vdd, 23 to 24 fF to tail and 16 to 18 fF to vss. Most of it is the fringe
+between each gate and the contacts of its neighbouring strips. That is far more
+than the 12 fF a side that the schematic carried.
