@@ -53,7 +53,8 @@ A unit is drawn mirror-symmetric about its centre line. The two MIMs sit side
 by side with their top plates under the tank buses, and the switch lies on the
 centre line under the gap between the bottom plates. Its three fingers give
 strips p n p n, and four met2 straps join the strips of each node and reach the
-bottom plate's via2 column. Each bias resistor is seven bars of 80/7 um joined
+bottom plate's via2 column. The diffusion stops 0.9 um under the plates' top
+edge, and above it each resistor's met1 runs to its own plate. Each bias resistor is seven bars of 80/7 um joined
 by li jumpers, under its MIM, with bar 1 beside the switch and the last bar's
 lower head dropping to the bit's bias line. Below each row of units runs a
 channel of met2 lines (vss over the substrate tie, gate0 to gate4, bias0 to
@@ -136,28 +137,28 @@ resistors.
 =====================  =========
 Unit, between          fF
 =====================  =========
-switch_p, switch_n     2.98
-tank_p, switch_p       2.41
-tank_n, switch_n       2.41
-switch_p, vss          1.50
-switch_n, vss          1.50
-switch_p, resistor     0.55
+switch_p, switch_n     3.02
+tank_p, switch_p       2.52
+tank_n, switch_n       2.52
+switch_p, vss          1.61
+switch_n, vss          1.62
+switch_p, resistor     0.56
 switch_n, resistor     0.55
 gate, switch_p         0.24
 gate, switch_n         0.25
-gate, vss              4.57
+gate, vss              4.47
 gate, other lines      1.69
 bias, vss              1.40
 bias, other lines      3.26
 bias, resistor         0.77
-tank_p, tank_n         0.48
+tank_p, tank_n         0.49
 tank_p, vss            0.93
 tank_n, vss            0.93
 =====================  =========
 
-Most of the 2.98 fF between the switch nodes is the li and met1 of
-neighbouring strips along the 4.7 um fingers. Without met1 on the strips it is
-2.08 fF, but li alone adds several ohms to each node. For an off unit this
+Most of the 3.0 fF between the switch nodes is the li and met1 of
+neighbouring strips along the 4.7 um fingers. Without met1 on the strips it was
+2.1 fF in a trial, but li alone adds several ohms to each node. For an off unit this
 coupling counts about four times as much as the same capacitance to ground.
 
 The slice holds 8 active fingers a row. Differences between slices of one and

@@ -405,16 +405,54 @@ class UnitGeometry:
         self.centre = self.pitch_x / 2
         self.res_bottom = 5.3
         self.bar_top = snap(self.res_bottom + self.body + 2 * HEAD)
-        plate_height = max(side + 0.4, self.finger + 0.6)
+        # The switch's diffusion stops 0.9 under the plate's top edge, which leaves room above it for
+        # the met1 from each bias resistor to its plate; the plate reaches below the lowest strap.
+        plate_height = max(side + 0.4, self.finger + 1.0)
         self.plate = (snap(self.bar_top - plate_height), self.bar_top)
-        self.switch_y = snap(sum(self.plate) / 2 - self.finger / 2)
+        self.switch_y = snap(self.bar_top - 0.9 - self.finger)
         self.pitch_y = snap(max(self.bar_top, self.switch_y + self.finger) + 0.6)
+
+
+def ring_unit(layout, name, geometry):
+    """A dummy of the outer ring: the unit's two MIMs with both plates on vss, its channel and its tie.
+
+    The ring keeps the MIMs' surroundings even. It leaves out the switch and the resistors, which match
+    loosely, because their 19 devices a unit would only slow every simulation of the bank.
+    """
+    draw = Drawing(layout, name)
+    g = geometry
+    cx = g.centre
+    for index in range(len(LINE_NAMES)):
+        low = line_y(index)
+        draw.box("met2", 0, low, g.pitch_x, low + (0.4 if index == 0 else 0.26))
+    tap_strip(draw, "ptap", 0, 0.1, g.pitch_x, 0.51, abut=True)
+    for x in (0.8, g.pitch_x / 2, g.pitch_x - 0.8):
+        draw.via(1, x - 0.075, 0.225, x + 0.075, 0.375)
+    plate_low, plate_high = g.plate
+    capm_low = snap(plate_low + 0.2 + (plate_high - plate_low - 0.4 - g.side) / 2)
+    for sign in (-1, 1):
+        inner = cx + sign * g.capm_inner
+        x1, x2 = sorted((inner, inner + sign * g.side))
+        top = mim(draw, x1, capm_low, g.side)
+        draw.box("met3", min(x1 - 0.2, cx + sign * 0.6), plate_low, max(x2 + 0.2, cx + sign * 0.6), plate_high)
+        x = cx + sign * 0.76
+        edge = top[2] if sign < 0 else top[0]
+        for y in (capm_low + 1.0, snap(capm_low + g.side / 2), capm_low + g.side - 1.0):
+            draw.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            draw.box("met4", min(edge, x - 0.165), y - 0.165, max(edge, x + 0.165), y + 0.165)
+        # Bottom plate down to the vss line
+        x, y = cx + sign * 0.765, plate_low + 0.3
+        draw.via(2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        draw.via(1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        draw.box("met1", x - 0.13, line_centre(0) - 0.16, x + 0.13, y + 0.16)
+        draw.box("via1", x - 0.075, line_centre(0) - 0.075, x + 0.075, line_centre(0) + 0.075)
+    return draw
 
 
 def bank_unit(layout, name, geometry, bit):
     """One unit: MIM, switch, MIM and the two bias resistors over its own slice of the channel.
 
-    bit is 0 to 4, or None for a dummy, whose every node is tied to vss so that LVS drops it.
+    bit is 0 to 4, or None for the spare, whose every node is tied to vss so that LVS drops it.
     """
     draw = Drawing(layout, name)
     g = geometry
@@ -453,7 +491,7 @@ def bank_unit(layout, name, geometry, bit):
 
     # MIMs: each bottom plate reaches 0.45 past its capm toward the centre, for the via2 and via3 columns
     plate_low, plate_high = g.plate
-    capm_low = plate_low + 0.2 + (plate_high - plate_low - 0.4 - g.side) / 2
+    capm_low = snap(plate_low + 0.2 + (plate_high - plate_low - 0.4 - g.side) / 2)
     tops = {}
     for net, sign in (("p", -1), ("n", 1)):
         inner = cx + sign * g.capm_inner
@@ -488,13 +526,14 @@ def bank_unit(layout, name, geometry, bit):
             head = heads_a[0] if lower else heads_a[1]
             draw.box("li", min(xa, xb), head[1], max(xa, xb) + RES_W, head[3])
 
-        # Bar 1's upper head to the outer strip of its node
+        # Bar 1's upper head to its plate, over the top of the switch
         x, (lower, upper) = bars[0]
         draw.cuts("mcon", x + 0.09, upper[1] + 0.1, x + 0.26, upper[3] - 0.1, 0.17, 0.19)
         draw.box("met1", x + 0.03, upper[1] + 0.05, x + 0.32, upper[3] - 0.05)
-        strip = nodes[net][0] if net == "p" else nodes[net][-1]
-        bridge_low, bridge_high = plate_high - 1.2, plate_high - 0.6
-        draw.box("met1", min(x, strip), bridge_low, max(x + RES_W, strip), bridge_high)
+        bridge = snap(g.switch_y + g.finger + 0.55)
+        draw.box("met1", min(x, via_x[net]), bridge - 0.2, max(x + RES_W, via_x[net]), bridge + 0.2)
+        draw.via(1, via_x[net] - 0.075, bridge - 0.075, via_x[net] + 0.075, bridge + 0.075)
+        draw.via(2, via_x[net] - 0.1, bridge - 0.1, via_x[net] + 0.1, bridge + 0.1)
 
         # The last bar's lower head to the bias line
         x, (lower, upper) = bars[-1]
@@ -610,13 +649,14 @@ def bank_array(layout, draw, geometry):
     """
     g = geometry
     cells = {bit: bank_unit(layout, f"bank_unit_b{bit}", g, bit) for bit in range(5)}
-    cells[None] = bank_unit(layout, "bank_unit_dummy", g, None)
+    cells[None] = bank_unit(layout, "bank_unit_spare", g, None)
+    cells["ring"] = ring_unit(layout, "bank_unit_ring", g)
     rows, columns = len(BANK_MAP) + 2, len(BANK_MAP[0]) + 2
     for row in range(rows):
         for column in range(columns):
             inner = 0 < row < rows - 1 and 0 < column < columns - 1
-            mark = BANK_MAP[rows - 2 - row][column - 1] if inner else "S"
-            bit = None if mark == "S" else int(mark)
+            mark = BANK_MAP[rows - 2 - row][column - 1] if inner else "ring"
+            bit = {"S": None, "ring": "ring"}.get(mark, mark if mark in ("S", "ring") else int(mark))
             # Odd columns are mirrored, so neighbouring columns face each other with like buses and
             # each unit's partner across the centre sees its own unit turned half a turn.
             if column % 2:
