@@ -79,7 +79,7 @@ The 31 units and one spare fill a 4 by 8 array inside a ring of dummy units.
 Units of bits 1 to 4 come in pairs placed point-symmetrically about the
 array's centre, so the centroid of every one of those bits is the centre. Bit 0
 and the spare take two of the four cells at the centre. The map below shows
-the bit of each unit, top row first (S is the spare, d a dummy).
+the bit of each unit, top row first (S is the spare, d a dummy of the ring).
 
 ::
 
@@ -97,13 +97,17 @@ minimum width of 1.6 um, one over each MIM column, and leave the dummy columns
 bare. tank_p's buses rise to a header above the array and tank_n's fall to one
 below it, so both nets see the same wire. Drawn 4 um wide over every column
 and all alike, the buses gave 136 fF between tank_p and tank_n and 113 fF from
-each to vss. Now the figures are 23 fF and 54 to 58 fF.
+each to vss. Now the figures are 23 fF and 54 to 59 fF.
 
-The spare and the dummies are drawn like a unit but with every node on vss:
-the switch's strips, its gate, the bias ends and both plates of each MIM (the
-top plate through via3 onto its own bottom plate). Each of their devices then
-has all its terminals on one net and LVS drops it, so the schematic needs no
-line for them.
+The spare is drawn like a unit but with every node on vss: the switch's
+strips, its gate, the bias ends and both plates of each MIM (the top plate
+through via3 onto its own bottom plate). Each of its devices then has all its
+terminals on one net and LVS drops it. The dummies of the ring hold only their
+two MIMs, with both plates on vss in the same way, besides their slice of the
+channel and the substrate tie. The MIMs are what must match. Drawn as full
+units, the ring added 84 switch fingers and 392 resistor bars, and one span run
+at tt took 64 s with the extracted bank against 21 s with the extracted core. The schematic
+needs no line for the spare or the ring.
 
 A spine of met3 lines on the array's left picks up each channel line in every
 row and runs down to the drivers. Under the array, in one row, sit the five
