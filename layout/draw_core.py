@@ -87,12 +87,6 @@ class Drawing:
                 self.box(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
         return nx * ny
 
-    def mcon(self, x1, y1, x2, y2):
-        """li to met1 over a box at least 0.17 on a side; li and met1 are drawn over the box."""
-        self.box("li", x1, y1, x2, y2)
-        self.cuts("mcon", x1, y1, x2, y2, 0.17, 0.19)
-        self.box("met1", x1 - 0.06, y1 - 0.06, x2 + 0.06, y2 + 0.06)
-
     def via(self, number, x1, y1, x2, y2):
         """met(number) to met(number+1) over a box; both metals cover the box with margin."""
         size, space, lower, upper = {
@@ -101,15 +95,6 @@ class Drawing:
         self.cuts(f"via{number}" if number > 1 else "via1", x1, y1, x2, y2, size, space)
         self.box(f"met{number}", x1 - lower, y1 - lower, x2 + lower, y2 + lower)
         self.box(f"met{number + 1}", x1 - upper, y1 - upper, x2 + upper, y2 + upper)
-
-    def via_point(self, number, x, y):
-        size = {1: 0.15, 2: 0.20, 3: 0.20, 4: 0.80}[number]
-        self.via(number, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def stack(self, bottom, top, x, y):
-        """Single vias from met(bottom) up to met(top) at one point."""
-        for number in range(bottom, top):
-            self.via_point(number, x, y)
 
 
 # Devices
@@ -131,10 +116,10 @@ class Row:
         self.top = snap(y0 + width)
 
 
-def finger_row(draw, model, x0, y0, width, length, count, gate_below=0.2, gate_above=0.2, strips=None, sd=SD):
+def finger_row(draw, model, x0, y0, width, length, count, gate_below=0.2, gate_above=0.2, sd=SD):
     """A row of count gates sharing one diffusion. Each strip gets licon, li, mcon and a met1 strip.
 
-    gate_below and gate_above are how far the poly runs past the diffusion; strips limits which strips get contacts.
+    gate_below and gate_above are how far the poly runs past the diffusion.
     """
     row = Row(x0, y0, width, length, count, sd)
     implant, low_vt = IMPLANT[model]
@@ -146,9 +131,7 @@ def finger_row(draw, model, x0, y0, width, length, count, gate_below=0.2, gate_a
         draw.box("nwell", x0 - 0.18, y0 - 0.18, row.x1 + 0.18, row.top + 0.18)
     for x in row.gates:
         draw.box("poly", x - length / 2, y0 - gate_below, x + length / 2, row.top + gate_above)
-    for index, x in enumerate(row.strips):
-        if strips is not None and index not in strips:
-            continue
+    for x in row.strips:
         strip_contacts(draw, x, y0, row.top)
     return row
 
@@ -199,7 +182,7 @@ def tap_strip(draw, kind, x1, y1, x2, y2, metal_at=None, abut=False):
         draw.box("met1", x - 0.13, y1 + 0.03, x + 0.13, y2 - 0.03)
 
 
-def mim(draw, x, y, side, top_contact=True):
+def mim(draw, x, y, side):
     """cap_mim_m3_1 with its capm square at (x, y) to (x + side, y + side).
 
     The met3 bottom plate overhangs by 0.2; the met4 top plate sits on a via3 array over the capm.
@@ -207,8 +190,7 @@ def mim(draw, x, y, side, top_contact=True):
     """
     draw.box("capm", x, y, x + side, y + side)
     draw.box("met3", x - 0.2, y - 0.2, x + side + 0.2, y + side + 0.2)
-    if top_contact:
-        draw.cuts("via3", x + 0.3, y + 0.3, x + side - 0.3, y + side - 0.3, 0.2, 0.2)
+    draw.cuts("via3", x + 0.3, y + 0.3, x + side - 0.3, y + side - 0.3, 0.2, 0.2)
     return draw.box("met4", x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
 
 
@@ -497,7 +479,7 @@ def bank_unit(layout, name, geometry, bit):
         inner = cx + sign * g.capm_inner
         outer = inner + sign * g.side
         x1, x2 = sorted((inner, outer))
-        tops[net] = mim(draw, x1, capm_low, g.side, top_contact=True)
+        tops[net] = mim(draw, x1, capm_low, g.side)
         draw.box("met3", min(x1 - 0.2, cx + sign * 0.6), plate_low, max(x2 + 0.2, cx + sign * 0.6), plate_high)
 
     # Straps p n p n from the top join the strips of each node and reach the plates
@@ -563,67 +545,6 @@ def bank_unit(layout, name, geometry, bit):
     return draw
 
 
-# Cells
-
-def write(layout, cell, path):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    layout.write(str(path), options)
-
-
-def probe_unit(layout, geometry):
-    """A lone bank unit of bit 0 with stubs of tank bus, for extraction while sizing."""
-    unit = bank_unit(layout, "probe_unit_b0", geometry, 0)
-    top = Drawing(layout, "probe_unit")
-    top.place(unit, 0, 0)
-    cx, g = geometry.centre, geometry
-    low, high = g.plate
-    for net, sign in (("tank_p", -1), ("tank_n", 1)):
-        x = cx + sign * (g.capm_inner + g.side / 2)
-        top.box("met5", x - 2.0, low - 1.0, x + 2.0, high + 1.0)
-        top.label("met5", net, x, (low + high) / 2)
-    names = {"vss": 0, "gate": 1, "bias": 6}
-    for name, index in names.items():
-        top.label("met2", name, 0.3, line_centre(index))
-    for k in range(1, 5):
-        top.label("met2", f"gate{k}", 0.3, line_centre(1 + k))
-        top.label("met2", f"bias{k}", 0.3, line_centre(6 + k))
-    top.label("met1", "switch_p", cx - geometry.switch_width / 2 + SD / 2, g.switch_y + g.finger / 2)
-    top.label("met1", "switch_n", cx + geometry.switch_width / 2 - SD / 2, g.switch_y + g.finger / 2)
-    return top
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/layout")
-    parser.add_argument("--probe", action="store_true", help="also write the unit and core slice used for sizing")
-    args = parser.parse_args()
-    out = Path(args.out)
-    geometry = UnitGeometry()
-
-    if args.probe:
-        layout = db.Layout()
-        layout.dbu = 0.001
-        write(layout, probe_unit(layout, geometry), out / "probe_unit.gds")
-        layout = db.Layout()
-        layout.dbu = 0.001
-        draw = Drawing(layout, "probe_core")
-        core(draw, 1, 1)
-        write(layout, draw, out / "probe_core.gds")
-
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw = Drawing(layout, "abelia_core")
-    core(draw, CORE_N_FINGERS // 4, CORE_P_FINGERS // 4)
-    write(layout, draw, out / "abelia_core.gds")
-
-    layout = db.Layout()
-    layout.dbu = 0.001
-    write(layout, bank(layout, geometry), out / "abelia_bank.gds")
-
-
-
 # Bank array
 
 SPINE_ORDER = ["vss"] + [name for k in range(5) for name in (f"gate{k}", f"bias{k}")]
@@ -656,7 +577,7 @@ def bank_array(layout, draw, geometry):
         for column in range(columns):
             inner = 0 < row < rows - 1 and 0 < column < columns - 1
             mark = BANK_MAP[rows - 2 - row][column - 1] if inner else "ring"
-            bit = {"S": None, "ring": "ring"}.get(mark, mark if mark in ("S", "ring") else int(mark))
+            bit = {"S": None, "ring": "ring"}[mark] if mark in ("S", "ring") else int(mark)
             # Odd columns are mirrored, so neighbouring columns face each other with like buses and
             # each unit's partner across the centre sees its own unit turned half a turn.
             if column % 2:
@@ -865,6 +786,66 @@ def bank(layout, geometry):
     spine_top = (len(BANK_MAP) + 1) * geometry.pitch_y + line_centre(len(LINE_NAMES) - 1) + 0.2
     periphery(draw, 0.0, y0, spine_top)
     return draw
+
+
+# Cells
+
+def write(layout, cell, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(path), options)
+
+
+def probe_unit(layout, geometry):
+    """A lone bank unit of bit 0 with stubs of tank bus, for extraction while sizing."""
+    unit = bank_unit(layout, "probe_unit_b0", geometry, 0)
+    top = Drawing(layout, "probe_unit")
+    top.place(unit, 0, 0)
+    cx, g = geometry.centre, geometry
+    low, high = g.plate
+    for net, sign in (("tank_p", -1), ("tank_n", 1)):
+        x = cx + sign * (g.capm_inner + g.side / 2)
+        top.box("met5", x - 2.0, low - 1.0, x + 2.0, high + 1.0)
+        top.label("met5", net, x, (low + high) / 2)
+    names = {"vss": 0, "gate": 1, "bias": 6}
+    for name, index in names.items():
+        top.label("met2", name, 0.3, line_centre(index))
+    for k in range(1, 5):
+        top.label("met2", f"gate{k}", 0.3, line_centre(1 + k))
+        top.label("met2", f"bias{k}", 0.3, line_centre(6 + k))
+    top.label("met1", "switch_p", cx - geometry.switch_width / 2 + SD / 2, g.switch_y + g.finger / 2)
+    top.label("met1", "switch_n", cx + geometry.switch_width / 2 - SD / 2, g.switch_y + g.finger / 2)
+    return top
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/layout")
+    parser.add_argument("--probe", action="store_true", help="also write the unit and core slice used for sizing")
+    args = parser.parse_args()
+    out = Path(args.out)
+    geometry = UnitGeometry()
+
+    if args.probe:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        write(layout, probe_unit(layout, geometry), out / "probe_unit.gds")
+        layout = db.Layout()
+        layout.dbu = 0.001
+        draw = Drawing(layout, "probe_core")
+        core(draw, 1, 1)
+        write(layout, draw, out / "probe_core.gds")
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw = Drawing(layout, "abelia_core")
+    core(draw, CORE_N_FINGERS // 4, CORE_P_FINGERS // 4)
+    write(layout, draw, out / "abelia_core.gds")
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    write(layout, bank(layout, geometry), out / "abelia_bank.gds")
 
 
 if __name__ == "__main__":
