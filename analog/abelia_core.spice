@@ -18,9 +18,4 @@ xp1 tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=0.35 nf=56
 xp2 tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=0.35 nf=56
 + ad=40.6 as=42.05 pd=296.24 ps=306.82
 
-* wiring, estimated
-cw_p tank_p vss 12f
-cw_n tank_n vss 12f
-cw_tail tail vss 8f
-
 .ends abelia_core
