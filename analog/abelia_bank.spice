@@ -1,17 +1,17 @@
 * abelia_bank: 5-bit binary switched MIM bank of the tank
 
 * Unit cell: MIM, switch, MIM
-* The 5.2 um unit gives about 23 fF of differential step at tt, enough to cover the band
-* at both passive crossings against the core's fixed share. The switch width trades Q
-* against span: 18 um keeps Q at code 31 near 48 at ss_cold, the lowest corner, and its
-* junction and overlap capacitance cost code 0 about 25 MHz.
-.subckt abelia_bank_unit tank_p tank_n gate bias vss w_mim=5.2 l_mim=5.2
+* The 5.4 um unit gives about 25 fF of differential step, enough to cover the band at
+* both passive crossings against the core's fixed share, with the drawn parasitics. The
+* switch width trades Q against span: 19.5 um keeps Q at code 31 near 48 at ss_cold, the
+* lowest corner.
+.subckt abelia_bank_unit tank_p tank_n gate bias vss w_mim=5.4 l_mim=5.4
 xcap_p tank_p switch_p sky130_fd_pr__cap_mim_m3_1 w={w_mim} l={l_mim}
 xcap_n tank_n switch_n sky130_fd_pr__cap_mim_m3_1 w={w_mim} l={l_mim}
 
 * Three fingers give both switch nodes the same junction (one end, one shared diffusion)
-xswitch switch_p gate switch_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=18 nf=3
-+ ad=3.48 as=3.48 pd=24.76 ps=24.76
+xswitch switch_p gate switch_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=19.5 nf=3
++ ad=3.77 as=3.77 pd=25.76 ps=25.76
 
 * Bias resistors, about 81k a side
 * One 80 um bar a side. Four 20 um bars would model the bar's distributed RC more

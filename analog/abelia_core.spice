@@ -1,21 +1,21 @@
 * abelia_core: complementary cross-coupled pair
 .subckt abelia_core tank_p tank_n tail vdd vss
 
-* nmos pair, 24 fingers of 5 um
-* L 0.15 gives the lowest Vgs of the lvt lengths at ss_cold (0.73 V at 1 mA) and a third of the
-* gate capacitance of L 0.35; 120 um puts 1 mA in moderate inversion, gm about 20 mS
-xn1 tank_p tank_n tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24
-+ ad=17.4 as=18.85 pd=127 ps=137.5
-xn2 tank_n tank_p tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24
-+ ad=17.4 as=18.85 pd=127 ps=137.5
+* nmos pair, 20 fingers of 5 um
+* L 0.15 gives the lowest Vgs of the lvt lengths at ss_cold and a third of the gate
+* capacitance of L 0.35; 100 um puts 1 mA in moderate inversion
+xn1 tank_p tank_n tail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20
++ ad=14.5 as=15.95 pd=105.8 ps=116.38
+xn2 tank_n tank_p tail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20
++ ad=14.5 as=15.95 pd=105.8 ps=116.38
 
-* pmos pair, 56 fingers of 5 um
-* lvt at its shortest length. The pair is the largest part of the tank's fixed capacitance:
-* 280 um rather than 320 raised code 0 by 70 MHz and cost 10 mV of the tail's headroom at
-* ss_cold, which still keeps about 60 mV
-xp1 tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=0.35 nf=56
-+ ad=40.6 as=42.05 pd=296.24 ps=306.82
-xp2 tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=0.35 nf=56
-+ ad=40.6 as=42.05 pd=296.24 ps=306.82
+* pmos pair, 32 fingers of 5 um
+* lvt at its shortest length. With its drawn fringe the pair is the largest part of the
+* tank's fixed capacitance, so it is held to 160 um; the headroom that costs at ss_cold is
+* won back in the tail mirror
+xp1 tank_p tank_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=32
++ ad=23.2 as=24.65 pd=169.28 ps=179.86
+xp2 tank_n tank_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=32
++ ad=23.2 as=24.65 pd=169.28 ps=179.86
 
 .ends abelia_core

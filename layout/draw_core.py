@@ -6,15 +6,15 @@ from pathlib import Path
 import klayout.db as db
 
 # Device sizes (um)
-CORE_N_FINGER_W = 5.0      # nfet_01v8_lvt pair, 24 fingers a side
+CORE_N_FINGER_W = 5.0      # nfet_01v8_lvt pair, 20 fingers a side
 CORE_N_L = 0.15
-CORE_N_FINGERS = 24
-CORE_P_FINGER_W = 5.0      # pfet_01v8_lvt pair, 64 fingers a side
+CORE_N_FINGERS = 20
+CORE_P_FINGER_W = 5.0      # pfet_01v8_lvt pair, 32 fingers a side
 CORE_P_L = 0.35
-CORE_P_FINGERS = 64
+CORE_P_FINGERS = 32
 
-UNIT_MIM = 4.8             # cap_mim_m3_1 side, w = l
-UNIT_SWITCH_W = 14.0       # nfet_01v8 switch, total width
+UNIT_MIM = 5.4             # cap_mim_m3_1 side, w = l
+UNIT_SWITCH_W = 19.5       # nfet_01v8 switch, total width
 UNIT_SWITCH_L = 0.15
 UNIT_SWITCH_FINGERS = 3
 UNIT_BIAS_L = 80.0         # res_high_po w 0.35, one a side
