@@ -41,6 +41,9 @@ layout:
 # netlists of the drawn cells with their wiring capacitance, in build/extracted
 extract: layout
 	signoff extract signoff/abelia_layout.toml
+	for cell in abelia_core abelia_bank; do \
+	  $(PYTHON) layout/reduce_extracted.py build/extracted/$$cell.spice build/extracted/$$cell.reduced.spice || exit 1; \
+	done
 
 test: all
 	$(PYTHON) -m pytest -q tests
