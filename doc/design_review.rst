@@ -70,9 +70,9 @@ with ``signoff sim signoff/abelia.toml BENCH --corner CORNER``.
      - selfcal runs past the default 30-minute limit.
      - The 1.3 us search run was timed first: 10 min at tt. That projects to
        about 85 min for the 11 us selfcal run, so its bench sets
-       ``minutes = 120``. The logic's event-driven bridges halve ngspice's time
-       step (see ``failures.rst``), which is why the projection exceeds the
-       plan's 20 to 40 minutes. In the last CI run of 2026-12-25 it took 45 min.
+       ``minutes = 120``. ngspice lowers trtol to 1 in any deck with an XSPICE
+       device, which doubles the time points (see ``failures.rst``), so the
+       projection exceeds the plan's 20 to 40 minutes. In the last CI run of 2026-12-25 it took 45 min.
      - Run time of selfcal in the README's results.
    * - R9
      - low

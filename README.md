@@ -93,9 +93,10 @@ The project adds rows of its own:
 | power_down_current, enable low and ibias removed | <= 10 uA | 0.06 | 0.0001 | 5.3 |
 
 The whole circuit from reset with the 64-cycle window (selfcal, 11 us of
-simulated time) took 45 minutes of one core in that run, because the
-logic's event-driven bridges halve ngspice's time step. CI took 49 minutes
-on 8 cores, over its aim of 30 minutes.
+simulated time) took 45 minutes of one core in that run, because ngspice
+lowers trtol to 1 in any deck with an XSPICE device, which doubles the time
+points (see `doc/failures.rst`). CI took 49 minutes on 8 cores, over its aim
+of 30 minutes.
 
 ## Commands
 
