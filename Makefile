@@ -5,7 +5,7 @@ F ?= 2.44e9
 
 COSIM := build/cosim/abelia_cal_cosim.so
 
-.PHONY: all coil coil-check cosim typical test clean
+.PHONY: all coil coil-check cosim typical noise-without-tail-capacitor test clean
 
 all: coil-check cosim
 
@@ -29,6 +29,22 @@ $(COSIM): rtl/abelia_cal.sv sim/abelia_cal_cosim.v
 # whole circuit from reset with the 64-cycle window, at tt
 typical: cosim
 	signoff sim signoff/abelia.toml selfcal --corner tt
+
+# noise bench on a copy of the tree without the tail capacitor, at every corner and at ff_hot
+# with 1.62 V; the figures are in build/without_tail_capacitor/*.log
+WITHOUT_CAPACITOR := build/without_tail_capacitor
+noise-without-tail-capacitor:
+	rm -rf $(WITHOUT_CAPACITOR)
+	mkdir -p $(WITHOUT_CAPACITOR)/tree
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(WITHOUT_CAPACITOR)/tree
+	grep -q '^xct tail vss' $(WITHOUT_CAPACITOR)/tree/analog/abelia_tail.spice
+	sed -i '/^xct tail vss/d' $(WITHOUT_CAPACITOR)/tree/analog/abelia_tail.spice
+	cd $(WITHOUT_CAPACITOR)/tree && for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/abelia.toml noise --corner $$corner --out build/signoff/$$corner \
+	    > ../$$corner.log 2>&1 || exit 1; done
+	cd $(WITHOUT_CAPACITOR)/tree && signoff sim signoff/abelia.toml noise --corner ff_hot --at vdd=1.62 \
+	  --out build/signoff/ff_hot_1v62 > ../ff_hot_1v62.log 2>&1
+	grep -h "pn_1mhz_dbc\|f_tail" $(WITHOUT_CAPACITOR)/*.log
 
 test: all
 	$(PYTHON) -m pytest -q tests

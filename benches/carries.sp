@@ -4,12 +4,6 @@ abelia_vco carries: frequency drop across the major carries, under mismatch
 .include benches/kick.spice
 .option num_threads=1
 
-.param code=0
-.param bit0={code - 2*floor(code/2)}
-.param bit1={floor(code/2) - 2*floor(code/4)}
-.param bit2={floor(code/4) - 2*floor(code/8)}
-.param bit3={floor(code/8) - 2*floor(code/16)}
-.param bit4={floor(code/16) - 2*floor(code/32)}
 .param enable_at=5n
 
 * supply and bias
@@ -21,11 +15,20 @@ vrst rst_drive 0 {vdd}
 venable enable_drive 0 pwl(0 0 {enable_at} 0 {enable_at+100p} {vdd})
 rrst rst_drive rst_n 100
 renable enable_drive enable 100
-vcode0 code0_drive 0 {bit0*vdd}
-vcode1 code1_drive 0 {bit1*vdd}
-vcode2 code2_drive 0 {bit2*vdd}
-vcode3 code3_drive 0 {bit3*vdd}
-vcode4 code4_drive 0 {bit4*vdd}
+
+* codes 7, 8, 15, 16, 23 and 24 in turn, stepped at 175, 295, 327, 467 and 499 ns
+* Code 7 is read from 155 ns, 150 ns after enable, once the tail filter's bypass has released.
+* A step that switches bank units off shares the bank's off-state tap with their bias lines,
+* and the tap takes about 100 ns to recover, so 8, 16 and 24 are read 100 to 120 ns after
+* their steps. The steps to 15 and 23 only switch units on and are read after 12 ns.
+vcode0 code0_drive 0 pwl(0 {vdd} 175n {vdd} 175.1n 0 295n 0 295.1n {vdd} 327n {vdd}
++ 327.1n 0 467n 0 467.1n {vdd} 499n {vdd} 499.1n 0)
+vcode1 code1_drive 0 pwl(0 {vdd} 175n {vdd} 175.1n 0 295n 0 295.1n {vdd} 327n {vdd}
++ 327.1n 0 467n 0 467.1n {vdd} 499n {vdd} 499.1n 0)
+vcode2 code2_drive 0 pwl(0 {vdd} 175n {vdd} 175.1n 0 295n 0 295.1n {vdd} 327n {vdd}
++ 327.1n 0 467n 0 467.1n {vdd} 499n {vdd} 499.1n 0)
+vcode3 code3_drive 0 pwl(0 0 175n 0 175.1n {vdd} 327n {vdd} 327.1n 0 499n 0 499.1n {vdd})
+vcode4 code4_drive 0 pwl(0 0 327n 0 327.1n {vdd})
 rcode0 code0_drive code0 100
 rcode1 code1_drive code1 100
 rcode2 code2_drive code2 100
@@ -40,25 +43,40 @@ cload_n out_n 0 50f
 xkick xvco.tank_p xvco.tank_n abelia_kick delay={enable_at}
 
 .control
-* one run is one mismatch sample, kept across alterparam and reset
-foreach code 7 8 15 16 23 24
-  destroy all
-  alterparam code = $code
-  reset
-  save v(xvco.tank_p) v(xvco.tank_n)
-  tran 10p 50n
-  let swing = v(xvco.tank_p) - v(xvco.tank_n)
-  meas tran first when swing=0 rise=1 td=30n > /dev/null
-  meas tran last when swing=0 rise=41 td=30n > /dev/null
-  let f_code{$code}_mhz = 40/(last - first)/1e6
-  set run = $curplot
-  setplot const
-  let f_code{$code}_mhz = {$run}.f_code{$code}_mhz
+* one run is one mismatch sample
+save v(xvco.tank_p) v(xvco.tank_n)
+tran 10p 620n
+let swing = v(xvco.tank_p) - v(xvco.tank_n)
+meas tran first7 when swing=0 rise=1 td=155n > /dev/null
+meas tran last7 when swing=0 rise=41 td=155n > /dev/null
+meas tran first8 when swing=0 rise=1 td=275n > /dev/null
+meas tran last8 when swing=0 rise=41 td=275n > /dev/null
+meas tran first15 when swing=0 rise=1 td=307n > /dev/null
+meas tran last15 when swing=0 rise=41 td=307n > /dev/null
+meas tran first16 when swing=0 rise=1 td=447n > /dev/null
+meas tran last16 when swing=0 rise=41 td=447n > /dev/null
+meas tran first23 when swing=0 rise=1 td=479n > /dev/null
+meas tran last23 when swing=0 rise=41 td=479n > /dev/null
+meas tran first24 when swing=0 rise=1 td=599n > /dev/null
+meas tran last24 when swing=0 rise=41 td=599n > /dev/null
+let f_code7_mhz = 40/(last7 - first7)/1e6
+let f_code8_mhz = 40/(last8 - first8)/1e6
+let f_code15_mhz = 40/(last15 - first15)/1e6
+let f_code16_mhz = 40/(last16 - first16)/1e6
+let f_code23_mhz = 40/(last23 - first23)/1e6
+let f_code24_mhz = 40/(last24 - first24)/1e6
+print f_code7_mhz f_code8_mhz f_code15_mhz f_code16_mhz f_code23_mhz f_code24_mhz
+
+* a window that runs past its code's next step would mix two codes
+let overrun = (last7 gt 175n) + (last8 gt 295n) + (last15 gt 327n) + (last16 gt 467n) + (last23 gt 499n)
+if overrun > 0
+  echo "a 40-period window runs past the next code step"
+else
+  let step_7_8 = f_code7_mhz - f_code8_mhz
+  let step_15_16 = f_code15_mhz - f_code16_mhz
+  let step_23_24 = f_code23_mhz - f_code24_mhz
+  let step_min_mhz = min(step_7_8, min(step_15_16, step_23_24))
+  print step_7_8 step_15_16 step_23_24 step_min_mhz
 end
-let step_7_8 = f_code7_mhz - f_code8_mhz
-let step_15_16 = f_code15_mhz - f_code16_mhz
-let step_23_24 = f_code23_mhz - f_code24_mhz
-let step_min_mhz = min(step_7_8, min(step_15_16, step_23_24))
-print step_7_8 step_15_16 step_23_24 step_min_mhz
 .endc
 .end

@@ -115,7 +115,8 @@ end
 destroy all
 
 * Settling behind the oscillator at both ends of the band, with the copy parked
-* The last 50 ns give out_p's swing and the tank's frequency, which drive the copy below.
+* The last 50 ns give out_p's swing and the tank's frequency, which drive the copy below. They
+* start 250 ns after enable, well after the tail filter's bypass has released (under 150 ns).
 set oscillating = 1
 alterparam inject_i=0
 alterparam copy_enable=0

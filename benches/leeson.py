@@ -25,8 +25,12 @@ CODE_KEYS = (
     "y11_re", "y11_im", "y21_re", "y21_im",
     "gm_tail", "noise_tank", "noise_core", "noise_tail",
     "y_cm_re", "y_cm_im", "y_pmos_re", "y_pmos_im",
+    "tail_share_re", "tail_share_im", "tail_dc", "tail_fixture_dc",
 )
 CHECK_KEYS = ("temperature_c", "z_poly", "noise_poly", "z_coil", "noise_coil")
+
+# The tail fixture's core must settle where the vco's does, or it loads the tail differently
+TAIL_DC_TOLERANCE = 0.01
 
 # Johnson noise of a resistor against 4kTR, as ngspice should give it
 NOISE_RATIO_RANGE = (0.8, 1.25)
@@ -91,6 +95,10 @@ def estimate(values, time, swing):
         raise MeasureError(
             f"small-signal runs at {values['f_ac']:.6g} Hz, waveform at {f0:.6g} Hz")
     kt = BOLTZMANN * (values["temperature_c"] + 273.15)
+    tail_offset = values["tail_fixture_dc"] - values["tail_dc"]
+    if abs(tail_offset) > TAIL_DC_TOLERANCE:
+        raise MeasureError(
+            f"the tail fixture sits {tail_offset * 1e3:.1f} mV from the vco's tail")
 
     # Loss of everything at the tank but the core, plus the pairs' output conductance
     y11 = complex(values["y11_re"], values["y11_im"])
@@ -124,7 +132,13 @@ def estimate(values, time, swing):
     if not 0 <= share.real <= 1.2:
         raise MeasureError(f"pmos share of the tail current is {share:.3g}")
     weight = NMOS_TAIL_WEIGHT * abs(1 + share) ** 2
-    f_tail = weight * values["noise_tail"] ** 2 / tank_reference
+
+    # Short-circuit noise of the tail pin, less what the tail capacitor takes before the pairs
+    tail_share = abs(complex(values["tail_share_re"], values["tail_share_im"]))
+    if not 0 < tail_share < 2:
+        raise MeasureError(f"share of the tail current into the pairs is {tail_share:.3g}")
+    f_tail_held = weight * values["noise_tail"] ** 2 / tank_reference
+    f_tail = f_tail_held * tail_share ** 2
     f_total = f_core + f_tail
 
     power = amplitude ** 2 / (2 * rp)
@@ -137,6 +151,7 @@ def estimate(values, time, swing):
     return {
         "pn": phase_noise, "f0": f0, "amplitude": amplitude, "rp": rp, "q": q,
         "f_core": f_core, "f_tail": f_tail, "f_total": f_total, "share": abs(share),
+        "tail_share": tail_share, "f_tail_held": f_tail_held,
         "tank_ratio": (current_total - current_core) / (4 * kt * g_rest),
         "gm_tail": gm_tail, "gamma_tail": values["noise_tail"] ** 2 / (4 * kt * gm_tail),
     }
@@ -176,6 +191,7 @@ def main():
         ("pn_1mhz_dbc", results[worst]["pn"]),
         ("f_core", results[worst]["f_core"]),
         ("f_tail", results[worst]["f_tail"]),
+        ("f_tail_held", results[worst]["f_tail_held"]),
         ("f_total", results[worst]["f_total"]),
     ]
     for code in CODES:
@@ -195,6 +211,7 @@ def main():
         ("gm_tail_ms", results[worst]["gm_tail"] * 1e3),
         ("gamma_tail", results[worst]["gamma_tail"]),
         ("pmos_share", results[worst]["share"]),
+        ("tail_share", results[worst]["tail_share"]),
         ("noise_ratio_poly", ratios["poly"]),
         ("noise_ratio_coil", ratios["coil"]),
     ]

@@ -8,6 +8,7 @@ abelia_vco testbench: Leeson phase-noise estimate at codes 0, 16 and 31
 .include analog/abelia_clock_input.spice
 .include analog/abelia_divider.spice
 .include analog/abelia_vco.spice
+.include benches/kick.spice
 
 * KLU gives wrong .noise results, so the sparse solver is forced
 .option num_threads=1
@@ -48,12 +49,8 @@ xvco vdd vss ibias enable rst_n code0 code1 code2 code3 code4 out_p out_n div_ou
 cload_p out_p vss 50f
 cload_n out_n vss 50f
 
-* Start-up kick across the tank for 3 ns after enable
-* Gaussian steps of 10 ps with 1.4 uA rms are the thermal noise of 400 ohm (6.4 pA/rtHz).
-* The steps start 2.5 ps after the enable edge's first corner. A step that lands on a
-* pwl corner stalls the time step ("timestep too small").
-vseed seed vss dc 0 trrandom(2 10p 2.0025n 1 0)
-bkick xvco.tank_n xvco.tank_p i = 1.4u*v(seed)*((time > 2n) && (time < 5n) ? 1 : 0)
+* start-up kick from the tank's thermal noise, for 3 ns after enable
+xkick xvco.tank_p xvco.tank_n abelia_kick delay=2n
 
 * Test currents into the tank, differential for .ac and .noise, common mode for the
 * share of the tail's current that returns through the pmos pair
@@ -73,14 +70,30 @@ xcore_fixture core_p core_n core_tail vdd vss abelia_core
 hcore_p sense_core_p vss vcore_p 1
 hcore_n sense_core_n vss vcore_n 1
 
-* Tail fixture with its output held at the vco's tail voltage
-* The ac current on the reference reads g_m of the output device at low frequency.
-itail_ref vdd tail_ibias dc 50u ac 1u
-vtail_out tail_out vss dc 0.6
+* Tail fixtures
+* The tail's noise reaches the pairs as a Norton source: the short-circuit noise current of the
+* tail pin, divided between the pin's own impedance (the tail capacitor among it) and the pairs'
+* sources. The first fixture holds its tail pin with a source, which reads the short-circuit
+* noise and, from an ac current on the reference well below the gate filter's corner, g_m of
+* the output device. The second feeds a core fixture of its own through a 0 V sense source,
+* drains at the tank's DC, and a test current into its tail pin gives the share that goes on
+* into the pairs. A noise run on the second alone would also count the pairs' own noise, which
+* circulates through the tail capacitor.
+itail_held_ref vdd tail_held_ibias dc 50u ac 1u
+xtail_held tail_held_ibias tail_enable tail_enable tail_held_out tail_held_nbias vdd vss abelia_tail
+vtail_held tail_held_out vss dc 0.6
+htail tail_sense vss vtail_held 1
+
+itail_ref vdd tail_ibias dc 50u
 xtail_fixture tail_ibias tail_enable tail_enable tail_out tail_nbias vdd vss abelia_tail
+itail_test vss tail_out dc 0 ac 1
+vtail_sense tail_out tail_core dc 0
+xtail_core tail_core_p tail_core_n tail_core vdd vss abelia_core
+vtail_core_p tail_core_p vss dc 1.2
+vtail_core_n tail_core_n vss dc 1.2
+
 vtail_enable tail_enable_drive vss {vdd}
 rtail_enable tail_enable_drive tail_enable 100
-htail tail_sense vss vtail_out 1
 
 * Thermal-noise checks: one poly resistor and the coil with port b grounded
 xpoly poly vss vss sky130_fd_pr__res_high_po w=0.35 l=20
@@ -92,17 +105,18 @@ icoil vss coil_a dc 0 ac 1
 btemperature temperature vss v = temper
 
 .control
-set window_start = 32e-9
+set window_start = 152e-9
 
 foreach code 0 16 31
   destroy all
   alterparam code = $code
   reset
 
-  * Frequency and amplitude from the running oscillator, settled after 30 ns
+  * Frequency and amplitude from the running oscillator, 150 ns after enable
+  * The tail filter's bypass has released by then at every corner (settle bench).
   * The measures are sent to /dev/null so that their lines are not taken as figures.
   save v(xvco.tank_p) v(xvco.tank_n)
-  tran 10p 40n
+  tran 10p 160n
   let swing = v(xvco.tank_p) - v(xvco.tank_n)
   meas tran edge_first when swing=0 rise=1 td=$window_start > /dev/null
   meas tran edge_last when swing=0 rise=15 td=$window_start > /dev/null
@@ -117,17 +131,25 @@ foreach code 0 16 31
   wrdata noise_code{$code}_tran.txt swing
 
   * Balanced operating point, copied onto the fixtures
-  save v(xvco.tail) v(temperature) v(tail_nbias) v(poly) v(coil_a)
-  save i(vcore_p) i(vcore_n) i(vcore_tail) i(vtail_out) onoise_spectrum
+  save v(xvco.tail) v(temperature) v(tail_held_nbias) v(poly) v(coil_a)
+  save i(vcore_p) i(vcore_n) i(vcore_tail) i(vtail_held) i(vtail_sense) v(tail_core) onoise_spectrum
   op
   let tank_dc = v(xvco.tank_p)
   let tail_dc = v(xvco.tail)
+  set tail_dc = "$&tail_dc"
   let temperature_c = v(temperature)
   set temperature_c = "$&temperature_c"
   alter vcore_p dc = $&tank_dc
   alter vcore_n dc = $&tank_dc
   alter vcore_tail dc = $&tail_dc
-  alter vtail_out dc = $&tail_dc
+  alter vtail_held dc = $&tail_dc
+  alter vtail_core_p dc = $&tank_dc
+  alter vtail_core_n dc = $&tank_dc
+
+  * The tail fixture's own tail, which its core sets, is checked against the vco's
+  op
+  let value = v(tail_core)
+  set tail_fixture_dc = "$&value"
 
   * Admittances at 0.99, 1 and 1.01 times the oscillation frequency
   ac lin 3 $f_low $f_high
@@ -153,7 +175,7 @@ foreach code 0 16 31
 
   * Output device g_m, well below the gate filter's corner
   ac lin 1 1e3 1e3
-  let value = real(i(vtail_out)/v(tail_nbias))
+  let value = real(i(vtail_held)/v(tail_held_nbias))
   set gm_tail = "$&value"
 
   * Noise at the tank port, from the core alone, and from the tail at twice the carrier
@@ -163,11 +185,12 @@ foreach code 0 16 31
   noise v(sense_core_n, sense_core_p) vcore_p lin 1 $f_ac $f_ac
   let value = onoise_spectrum
   set noise_core = "$&value"
-  noise v(tail_sense) itail_ref lin 1 $f_tail $f_tail
+  noise v(tail_sense) itail_held_ref lin 1 $f_tail $f_tail
   let value = onoise_spectrum
   set noise_tail = "$&value"
 
-  * Common-mode admittance of the tank and of the pmos pair at twice the carrier
+  * Common-mode admittance of the tank and of the pmos pair at twice the carrier, and the
+  * share of the tail's current that goes on into the pairs
   alter iprobe ac = 0
   alter iprobe_p ac = 0.5
   alter iprobe_n ac = 0.5
@@ -183,6 +206,10 @@ foreach code 0 16 31
   set y_pmos_re = "$&value"
   let value = imag(y_pmos)
   set y_pmos_im = "$&value"
+  let value = real(i(vtail_sense))
+  set tail_share_re = "$&value"
+  let value = imag(i(vtail_sense))
+  set tail_share_im = "$&value"
 
   echo "f_ac $f_ac" > noise_code{$code}.txt
   echo "window_start $window_start" >> noise_code{$code}.txt
@@ -205,6 +232,10 @@ foreach code 0 16 31
   echo "y_cm_im $y_cm_im" >> noise_code{$code}.txt
   echo "y_pmos_re $y_pmos_re" >> noise_code{$code}.txt
   echo "y_pmos_im $y_pmos_im" >> noise_code{$code}.txt
+  echo "tail_share_re $tail_share_re" >> noise_code{$code}.txt
+  echo "tail_share_im $tail_share_im" >> noise_code{$code}.txt
+  echo "tail_dc $tail_dc" >> noise_code{$code}.txt
+  echo "tail_fixture_dc $tail_fixture_dc" >> noise_code{$code}.txt
 end
 
 * Resistor noise checks, once a corner

@@ -41,24 +41,24 @@ cload_div div_out 0 20f
 xkick xvco.tank_p xvco.tank_n abelia_kick delay={enable_at}
 
 .control
-* Power from the time integral of the supply current over 100 ns, once the clock input and
-* divider have settled (under 35 ns after enable at every corner). The tail filter is still
-* recovering from enable's kick then, and the current falls by about 3% over the next
-* microsecond, so the figure is an upper bound. A run in which the tank or the divider stops
-* fails its measures and prints no figure. Each code prints its own total_mw.
+* Steady-state power from the time integral of the supply current over 100 ns, from 150 ns
+* after enable. The tail filter's bypass has released by then at every corner, and the
+* filtered gate sits within 0.5 mV of the reference (settle bench), so the current no longer
+* drifts. A run in which the tank or the divider stops fails its measures and prints no
+* figure. Each code prints its own total_mw.
 foreach code 0 31
   destroy all
   alterparam code = $code
   reset
   save i(vsupply) v(vdd) v(div_out) v(xvco.tank_p) v(xvco.tank_n)
-  tran 10p 160n
+  tran 10p 255n
   let swing = v(xvco.tank_p) - v(xvco.tank_n)
-  meas tran tank_running when swing=0 rise=150 td=60n > /dev/null
-  meas tran divider_running when v(div_out)=0.9 rise=9 td=60n > /dev/null
-  meas tran supply_voltage avg v(vdd) from=60n to=160n > /dev/null
+  meas tran tank_running when swing=0 rise=150 td=155n > /dev/null
+  meas tran divider_running when v(div_out)=0.9 rise=9 td=155n > /dev/null
+  meas tran supply_voltage avg v(vdd) from=155n to=255n > /dev/null
   let charge = integ(i(vsupply))
   let samples = length(time)
-  let start = mean(time lt 60n)*samples
+  let start = mean(time lt 155n)*samples
   let supply_current = (charge[samples-1] - charge[start])/(time[samples-1] - time[start])
   * the zero terms tie the figure to both measures, so a missing one is an error
   let total_mw = -supply_current*supply_voltage*1e3 + 0*tank_running + 0*divider_running

@@ -40,15 +40,16 @@ cload_n out_n 0 50f
 xkick xvco.tank_p xvco.tank_n abelia_kick delay={enable_at}
 
 .control
+* 40 periods from 155 ns, 150 ns after enable, once the tail filter's bypass has released
 foreach code 0 31
   destroy all
   alterparam code = $code
   reset
   save v(xvco.tank_p) v(xvco.tank_n)
-  tran 10p 55n
+  tran 10p 178n
   let swing = v(xvco.tank_p) - v(xvco.tank_n)
-  meas tran first when swing=0 rise=1 td=35n > /dev/null
-  meas tran last when swing=0 rise=41 td=35n > /dev/null
+  meas tran first when swing=0 rise=1 td=155n > /dev/null
+  meas tran last when swing=0 rise=41 td=155n > /dev/null
   let f_code{$code}_ghz = 40/(last - first)/1e9
   print f_code{$code}_ghz
 end

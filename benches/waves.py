@@ -87,3 +87,17 @@ def time_to_swing(time, signal, threshold, start):
     if len(found) - first < 4:
         raise MeasureError("fewer than four half cycles above the threshold at the end")
     return found[first, 0] - start
+
+
+def envelope_spread(time, signal, start, stop, least_peaks=8):
+    """Spread of the half-cycle peaks between start and stop, over their mean.
+
+    A settled envelope gives a small figure; one that swings (squegging) gives a large one.
+    Only complete half cycles count.
+    """
+    found = peaks(time, signal)[1:-1]
+    found = found[(found[:, 0] >= start) & (found[:, 0] <= stop)]
+    if len(found) < least_peaks:
+        raise MeasureError(f"only {len(found)} half-cycle peaks between {start} and {stop}")
+    heights = found[:, 1]
+    return float((heights.max() - heights.min()) / heights.mean())

@@ -20,7 +20,8 @@ KNOWN_DBC = -116.0464
 
 
 def write_code(folder, code, f0=2.5e9, amplitude=1.0, f_core=4.0, f_tail=2.0, q=5.0,
-               g_rest=2e-3, g_loss=0.5e-3, f_ac=None, pmos_share=1.0):
+               g_rest=2e-3, g_loss=0.5e-3, f_ac=None, pmos_share=1.0, tail_share=1.0,
+               tail_fixture_offset=0.0):
     f_ac = f0 if f_ac is None else f_ac
     rp = 1 / (g_rest + g_loss)
     y11_re = 2 * g_loss
@@ -43,6 +44,8 @@ def write_code(folder, code, f0=2.5e9, amplitude=1.0, f_core=4.0, f_tail=2.0, q=
         "noise_tail": math.sqrt(f_tail * 4 * KT / rp / TAIL_WEIGHT),
         "y_cm_re": 0.03, "y_cm_im": 0.06,
         "y_pmos_re": 0.03 * pmos_share, "y_pmos_im": 0.06 * pmos_share,
+        "tail_share_re": 0.6 * tail_share, "tail_share_im": -0.8 * tail_share,
+        "tail_dc": 0.57, "tail_fixture_dc": 0.57 + tail_fixture_offset,
     }
     lines = [f"{name} {value:.9e}" for name, value in values.items()]
     (folder / f"noise_code{code}.txt").write_text("\n".join(lines) + "\n")
@@ -122,6 +125,37 @@ def test_nmos_pair_alone_carries_the_tail(tmp_path):
     assert figures["pn_1mhz_dbc"] == pytest.approx(-117.2958, abs=0.01)
 
 
+def test_tail_capacitor_share(tmp_path):
+    # Half the tail's short-circuit current reaches the pairs, so the tail term is a quarter,
+    # 0.5, and L = KNOWN_DBC + 10 log10(4.5 / 6) = -117.2958 dBc/Hz
+    write_all(tmp_path, {code: {"tail_share": 0.5} for code in (0, 16, 31)})
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["tail_share"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["f_tail"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["f_tail_held"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["pn_1mhz_dbc"] == pytest.approx(-117.2958, abs=0.01)
+
+
+@pytest.mark.parametrize("share", [0.0, 3.0])
+def test_tail_share_out_of_range(tmp_path, share):
+    write_all(tmp_path, {31: {"tail_share": share}})
+    assert run(tmp_path)[0] != 0
+
+
+@pytest.mark.parametrize("offset", [0.02, -0.02])
+def test_tail_fixture_off_the_vco_tail(tmp_path, offset):
+    write_all(tmp_path, {16: {"tail_fixture_offset": offset}})
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert "pn_1mhz_dbc" not in figures
+
+
+def test_tail_fixture_within_a_few_millivolts(tmp_path):
+    write_all(tmp_path, {16: {"tail_fixture_offset": 0.004}})
+    assert run(tmp_path)[0] == 0
+
+
 def test_missing_code_file(tmp_path):
     write_all(tmp_path)
     (tmp_path / "noise_code16.txt").unlink()
@@ -146,6 +180,7 @@ def test_missing_checks(tmp_path):
     ("y11_re ", "y11_re abc\nignored "),
     ("noise_tail ", "noise_tail nan\nignored "),
     ("gm_tail ", "gm_tail 1 2\nignored "),
+    ("tail_share_re ", "tail_share_re inf\nignored "),
     ("f_ac ", "f_ac 1e9\nf_ac "),
 ])
 def test_garbled_values(tmp_path, old, new):

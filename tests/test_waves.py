@@ -7,7 +7,8 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from waves import MeasureError, crossings, frequency, read_wrdata, time_to_swing  # noqa: E402
+from waves import (MeasureError, crossings, envelope_spread, frequency, read_wrdata,  # noqa: E402
+                   time_to_swing)
 
 
 def sine(f, stop=100e-9, step=2e-12, amplitude=1.0):
@@ -85,6 +86,35 @@ def test_a_swing_that_never_arrives_fails():
         time_to_swing(time, 0.5 * np.sin(2 * np.pi * 2.5e9 * time), 0.6, 5e-9)
 
 
+# envelope
+
+def test_envelope_spread_of_a_modulated_sine():
+    # peaks between 0.9 and 1.1 around a mean of 1.0
+    time = np.arange(0, 100e-9, 2e-12)
+    signal = (1 + 0.1 * np.sin(2 * np.pi * 50e6 * time)) * np.sin(2 * np.pi * 2.5e9 * time)
+    assert envelope_spread(time, signal, 40e-9, 100e-9) == pytest.approx(0.2, abs=0.005)
+
+
+def test_envelope_spread_of_a_settled_sine_is_small():
+    time = np.arange(0, 100e-9, 2e-12)
+    signal = growing(time, 5e-9, 20e-9)
+    assert envelope_spread(time, signal, 40e-9, 100e-9) < 1e-3
+
+
+def test_envelope_spread_reads_only_its_window():
+    # still rising before 50 ns, flat after
+    time = np.arange(0, 100e-9, 2e-12)
+    signal = growing(time, 5e-9, 45e-9)
+    assert envelope_spread(time, signal, 60e-9, 100e-9) < 1e-3
+    assert envelope_spread(time, signal, 20e-9, 100e-9) > 0.3
+
+
+def test_envelope_spread_needs_enough_peaks():
+    time = np.arange(0, 100e-9, 2e-12)
+    with pytest.raises(MeasureError):
+        envelope_spread(time, np.sin(2 * np.pi * 2.5e9 * time), 99e-9, 100e-9)
+
+
 # files
 
 def test_read_wrdata_splits_columns(tmp_path):
@@ -125,9 +155,31 @@ def test_startup_script_prints_both_codes(tmp_path):
     assert 24.0 <= float(figures["t600_code31_ns"]) <= 24.3
 
 
+def figures_of(output):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in output.splitlines())}
+
+
+@pytest.mark.parametrize("wobbly", [0, 31])
+def test_startup_script_prints_the_worse_envelope(tmp_path, wobbly):
+    time = np.arange(0, 80e-9, 2e-12)
+    for code in (0, 31):
+        depth = 0.05 if code == wobbly else 0.01
+        envelope = 1 + depth * np.sin(2 * np.pi * 100e6 * time)
+        write_wrdata(tmp_path / f"startup_code{code}.txt", time,
+                     envelope * growing(time, 5e-9, 20e-9))
+    result = run_startup(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures[f"envelope_code{wobbly}_pct"] == pytest.approx(10, abs=0.5)
+    assert figures[f"envelope_code{31 - wobbly}_pct"] == pytest.approx(2, abs=0.2)
+    assert figures["envelope_pct"] == figures[f"envelope_code{wobbly}_pct"]
+
+
 def test_startup_script_fails_on_a_missing_record(tmp_path):
     time = np.arange(0, 80e-9, 2e-12)
     write_wrdata(tmp_path / "startup_code0.txt", time, growing(time, 5e-9, 20e-9))
     result = run_startup(tmp_path)
     assert result.returncode != 0
     assert "startup_code31" in result.stderr
+    assert result.stdout == ""

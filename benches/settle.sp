@@ -1,0 +1,55 @@
+abelia_vco settle: tail gate and frequency from enable to 1 us, codes 0 and 31
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include analog/abelia_vco.spice
+.include benches/kick.spice
+.option num_threads=1
+
+.param code=0
+.param bit0={code - 2*floor(code/2)}
+.param bit1={floor(code/2) - 2*floor(code/4)}
+.param bit2={floor(code/4) - 2*floor(code/8)}
+.param bit3={floor(code/8) - 2*floor(code/16)}
+.param bit4={floor(code/16) - 2*floor(code/32)}
+.param enable_at=5n
+
+* supply and bias
+vsupply vdd 0 {vdd}
+iref vdd ibias 50u
+
+* pins through 100 ohm; rst_n is already high, enable rises at 5 ns
+vrst rst_drive 0 {vdd}
+venable enable_drive 0 pwl(0 0 {enable_at} 0 {enable_at+100p} {vdd})
+rrst rst_drive rst_n 100
+renable enable_drive enable 100
+vcode0 code0_drive 0 {bit0*vdd}
+vcode1 code1_drive 0 {bit1*vdd}
+vcode2 code2_drive 0 {bit2*vdd}
+vcode3 code3_drive 0 {bit3*vdd}
+vcode4 code4_drive 0 {bit4*vdd}
+rcode0 code0_drive code0 100
+rcode1 code1_drive code1 100
+rcode2 code2_drive code2 100
+rcode3 code3_drive code3 100
+rcode4 code4_drive code4 100
+
+xvco vdd 0 ibias enable rst_n code0 code1 code2 code3 code4 out_p out_n div_out abelia_vco
+cload_p out_p 0 50f
+cload_n out_n 0 50f
+cload_div div_out 0 20f
+
+* start-up kick from the tank's thermal noise, for 3 ns after enable
+xkick xvco.tank_p xvco.tank_n abelia_kick delay={enable_at}
+
+.control
+foreach code 0 31
+  destroy all
+  alterparam code = $code
+  reset
+  save v(enable) v(xvco.tank_p) v(xvco.tank_n) v(xvco.xtail.gate) v(ibias) v(xvco.xtail.bypass)
+  tran 10p 1010n
+  let swing = v(xvco.tank_p) - v(xvco.tank_n)
+  let gate_error = v(xvco.xtail.gate) - v(ibias)
+  wrdata tail_settle_code{$code}.txt v(enable) swing gate_error v(xvco.xtail.bypass)
+end
+.endc
+.end
