@@ -13,7 +13,7 @@ cannot see there.
 The specification asks for -108 dBc/Hz or better at every corner, for the worst
 of codes 0, 16 and 31, and sets a stretch of -114 dBc/Hz at tt. The testbench is
 ``benches/noise.sp`` and its post script ``benches/leeson.py`` prints the
-figures. One corner takes a little under 2 minutes on one thread.
+figures. One corner takes about 90 s on one thread.
 
 The estimate
 ------------
@@ -30,7 +30,7 @@ Every quantity is differential, across tank_p and tank_n.
 Term     Meaning                             Where it comes from
 =======  ==================================  ==============================================
 f0       oscillation frequency               transient of abelia_vco, rising zero crossings
-                                             of v(tank_p) - v(tank_n) from 32 to 40 ns
+                                             of v(tank_p) - v(tank_n) from 152 to 160 ns
 V        amplitude                           fundamental of the same waveform over whole
                                              periods
 Rp       parallel loss resistance            ``.ac`` at f0: everything at the tank except
@@ -39,8 +39,9 @@ Rp       parallel loss resistance            ``.ac`` at f0: everything at the ta
 Q        loaded Q of the tank                ``.ac`` at 0.99, 1 and 1.01 f0,
                                              Q = (w0 / 2) Rp dB/dw of the tank admittance
 F_core   noise factor without the tail       ``.noise`` at f0, balanced operating point
-F_tail   tail device's noise near 2 f0       ``.noise`` of the tail at 2 f0, weighted as
-                                             derived below
+F_tail   tail device's noise near 2 f0       ``.noise`` of the tail at 2 f0, the share
+                                             that reaches the pairs from ``.ac``,
+                                             weighted as derived below
 T        temperature                         the corner's simulation temperature
 =======  ==================================  ==============================================
 
@@ -51,11 +52,11 @@ For each code the testbench runs abelia_vco with its real pins: 50 uA into
 ibias, rst_n high, the code pins through 100 ohm, 50 fF on each output, and
 enable rising at 2 ns with a 100 ps edge through 100 ohm. The operating point
 that starts the transient has rst_n already high, which stands for the 100 ns
-that rst_n must lead enable. A seeded ``trrandom`` current across the tank for 3
-ns after enable starts the oscillation. Its 1.4 uA rms in 10 ps steps is the
-thermal noise of 400 ohm (6.4 pA/rtHz). The transient runs to 40 ns. Between
-32 and 40 ns the peak of the swing still grows by about 0.2% at ss_cold, so V
-is slightly low and the estimate slightly pessimistic.
+that rst_n must lead enable. The seeded start-up kick of the other benches
+(``benches/kick.spice``, the thermal noise of 400 ohm for 3 ns after enable)
+starts the oscillation. The transient runs to 160 ns, and f0 and V are read
+from 150 ns after enable, once the tail filter's bypass has released and the
+tail current has settled (see ``tail.rst``).
 
 The small-signal runs follow at the balanced operating point, with enable
 high. The core and the tail have to be measured apart from the rest, which a
@@ -68,10 +69,17 @@ operating point that it reads from abelia_vco in the same run:
   output conductance of the pairs, because the gates and the tail are held.
   Driving both drains together gives the common-mode admittance of the pmos
   pair, which is the drain current less the tail current.
-* Tail fixture. abelia_tail with its output held at the tail voltage. An ac
-  current on the reference at 1 kHz, far below the gate filter's corner, gives
-  g_m of the output device, and ``.noise`` gives its output noise current at
-  2 f0.
+* Tail fixtures. The tail's noise reaches the pairs as a Norton source: the
+  short-circuit noise current of the tail pin, divided between the pin's own
+  impedance (the tail capacitor among it) and the pairs' sources. One copy of
+  abelia_tail has its pin held at the tail voltage. ``.noise`` gives its
+  short-circuit noise current at 2 f0, and an ac current on the reference at
+  1 kHz, far below the gate filter's corner, gives g_m of the output device. A
+  second copy feeds a core fixture of its own through a 0 V sense source, with
+  the core's drains at the tank's DC. A 1 A ac test current into its tail pin
+  at 2 f0 gives, in the sense source, the share of the tail's current that
+  goes on into the pairs (``tail_share``). The post script fails when this
+  copy's tail voltage, set by its own core, is more than 10 mV from the vco's.
 
 Nothing in the deck uses device names, so it does not depend on how signoff
 numbers devices. Under ``signoff sim`` of the schematic the names are kept
@@ -139,49 +147,91 @@ near 2 f0 therefore acts like tank noise of density
 
 ::
 
-    F_tail = |1 + a|^2 (16 / 9 pi^2) S_tail Rp / (4 k T),   S_tail = 4 k T gamma g_m
+    F_tail = |1 + a|^2 (16 / 9 pi^2) |h|^2 S_tail Rp / (4 k T),   S_tail = 4 k T gamma g_m
 
 The weight is 0.18 for the nmos pair alone and 0.72 when the pmos pair returns
 all of the tail current. The testbench measures a at 2 f0 as the pmos pair's
-common-mode admittance over the tank's (``pmos_share``), and S_tail from the
-tail fixture. S_tail holds the kit model's gamma, the cascode and the body
-resistances, and ``gamma_tail`` = S_tail / (4kT g_m) shows how far it is from the
-textbook 2/3.
+common-mode admittance over the tank's (``pmos_share``), S_tail as the held
+fixture's short-circuit noise, and h as the share of the tail's current that
+reaches the pairs (``tail_share``). S_tail holds the kit model's gamma, the
+cascode and the body resistances, and ``gamma_tail`` = S_tail / (4kT g_m) shows
+how far it is from the textbook 2/3. ``f_tail_held`` is the same term with h
+taken as 1, as the first cut took it.
+
+The share h is where the tail capacitor acts. At 2 f0 the pairs' sources
+present about 25 - j5 ohm. Without the capacitor, the mirror's own output
+capacitance (the steering device's drain and the wiring) already keeps h at
+0.81, so about a third of the noise power that the first cut counted never
+reached the pairs. The 3.1 pF capacitor is about -j9.5 ohm there and brings h to
+0.30, which cuts the tail term by a factor of about 7.
+
+We first read the tail's noise directly in the sense source, with no held
+copy. That reading rose with the capacitor (F_tail 7.38 against 7.09 at tt,
+code 0), because the core fixture's own pairs make noise too, and with the
+capacitor their noise current circulates through the sense source and the
+capacitor. The vco's ``.noise`` at the tank port already counts that current in
+F_core, so the testbench now takes the tail's own noise from the held copy and
+only the share from the sense source.
 
 Results
 -------
 
 The figures come from the noise bench on the schematic of all seven leaf
-cells, in the CI run of ``signoff run signoff/abelia.toml`` on 2026-12-25.
-Code 0, the highest in frequency and the lowest in Q, is the worst at every
-corner.
+cells, run with ``signoff sim signoff/abelia.toml noise --corner CORNER`` (and
+``--at vdd=1.62`` at ff_hot) at commit a8993c6. Code 0, the highest in
+frequency and the lowest in Q, is the worst at every corner.
 
-=======  ====  =======  =====  ====  =====  ======  ======  ======  ==========
-Corner   Code  f0 GHz   V      Q     Rp     F_core  F_tail  F       L dBc/Hz
-=======  ====  =======  =====  ====  =====  ======  ======  ======  ==========
-tt       0     2.7188   1.323  5.31  382.9  7.36    9.51    16.88   -113.98
-tt       16    2.3817   1.236  5.58  337.0  6.60    8.20    14.80   -116.07
-tt       31    2.1503   1.162  5.70  304.9  6.06    7.30    13.36   -117.50
-ss_cold  0     2.7844   1.504  6.10  451.2  8.92    10.18   19.10   -115.92
-ss_cold  16    2.3708   1.433  6.49  388.4  7.81    8.57    16.38   -118.76
-ss_cold  31    2.1107   1.357  6.71  349.0  7.12    7.58    14.70   -120.53
-ff_hot   0     2.6603   1.120  4.44  316.7  5.74    7.58    13.32   -112.25
-ff_hot   16    2.3772   1.039  4.64  285.1  5.26    6.68    11.94   -113.87
-ff_hot   31    2.1743   0.970  4.74  261.6  4.91    6.02    10.93   -115.00
-=======  ====  =======  =====  ====  =====  ======  ======  ======  ==========
+=============  ====  =======  =====  ====  =====  ======  ======  =====  ==========
+Corner         Code  f0 GHz   V      Q     Rp     F_core  F_tail  F      L dBc/Hz
+=============  ====  =======  =====  ====  =====  ======  ======  =====  ==========
+tt             0     2.7875   1.247  5.40  390.1  7.48    0.74    8.23   -116.43
+tt             16    2.4159   1.163  5.64  341.0  6.66    0.80    7.46   -118.45
+tt             31    2.1708   1.097  5.75  307.6  6.10    0.84    6.94   -119.81
+ss_cold        0     2.8338   1.444  6.15  455.7  9.00    0.72    9.72   -118.38
+ss_cold        16    2.3966   1.352  6.53  391.2  7.86    0.79    8.65   -120.96
+ss_cold        31    2.1234   1.283  6.74  350.6  7.14    0.84    7.98   -122.70
+ff_hot         0     2.7235   1.046  4.52  322.7  5.83    0.63    6.47   -114.66
+ff_hot         16    2.4135   0.972  4.70  288.9  5.32    0.67    6.00   -116.22
+ff_hot         31    2.1996   0.911  4.79  264.5  4.96    0.70    5.66   -117.33
+ff_hot 1.62 V  0     2.7266   1.016  4.62  329.7  5.77    0.59    6.36   -114.56
+ff_hot 1.62 V  16    2.4177   0.941  4.77  293.4  5.24    0.62    5.86   -116.08
+ff_hot 1.62 V  31    2.2038   0.879  4.84  267.8  4.87    0.65    5.52   -117.06
+=============  ====  =======  =====  ====  =====  ======  ======  =====  ==========
 
-=======  ===========  ==============  ========  ==========  ==========
-Corner   pn_1mhz_dbc  Margin to -108  g_m (mS)  gamma_tail  pmos_share
-=======  ===========  ==============  ========  ==========  ==========
-tt       -113.98      5.98 dB         29.73     1.92        0.56
-ss_cold  -115.92      7.92 dB         31.04     1.75        0.52
-ff_hot   -112.25      4.25 dB         27.32     1.94        0.58
-=======  ===========  ==============  ========  ==========  ==========
+The same bench without the tail capacitor ran on a copy of the tree with the
+capacitor's line removed (``make noise-without-tail-capacitor``, at the same
+commit, also on the schematic). The table compares the worst code, code 0.
+F_tail held is the tail term with the whole short-circuit current counted, as
+the first cut's testbench counted it.
 
-The specification's row holds at every corner. The stretch row misses at tt by
-0.02 dB (-113.98 against -114). The tail term is the largest part of F at every
-corner. The output device has g_m near 30 mS, and the tail's noise current at
-2 f0 is 1.75 to 1.94 times 4kT g_m, where the textbook gamma would give 2/3.
+=============  =======  ==========  =======  ======  ======  ========  =========
+Corner         Tail     tail_share  F_tail   F_tail  F       L         First cut
+               cap                  held                     dBc/Hz    L dBc/Hz
+=============  =======  ==========  =======  ======  ======  ========  =========
+tt             with     0.295       8.53     0.74    8.23    -116.43
+tt             without  0.808       9.64     6.30    13.75   -114.46   -113.98
+ss_cold        with     0.279       9.27     0.72    9.72    -118.38
+ss_cold        without  0.728       10.23    5.42    14.39   -117.13   -115.92
+ff_hot         with     0.308       6.71     0.63    6.47    -114.66
+ff_hot         without  0.823       7.68     5.20    11.01   -112.40   -112.25
+ff_hot 1.62 V  with     0.298       6.62     0.59    6.36    -114.56
+ff_hot 1.62 V  without  0.806       7.49     4.87    10.61   -112.36   -112.1
+=============  =======  ==========  =======  ======  ======  ========  =========
+
+Without the capacitor the held tail term is where the first cut put its
+F_tail (9.51 at tt and 7.4 at ff_hot with 1.62 V) and ``gamma_tail`` is the
+same (1.92 at tt), so the new fixture reads the same short-circuit noise. It
+does not return the first cut's F_tail itself, because the share that reaches
+the pairs is 0.73 to 0.82 even without the capacitor, and the first cut counted
+all of it. The rest of the difference from the first cut's L (0.5 dB at tt) is
+the tail current, which the first cut read 30 to 38 ns after enable, with the
+filtered gate still kicked about 6 mV high.
+
+With the capacitor the tail term falls to 0.6 to 0.8 and F to 6.4 to 9.7. The
+specification's row holds with at least 6.6 dB of margin (ff_hot at 1.62 V),
+and the stretch row is met at tt with -116.43 dBc/Hz. ``gamma_tail`` is 1.75
+to 1.94 at every corner, where the textbook gamma would give 2/3, and
+``pmos_share`` is 0.44 to 0.48 with the capacitor and 0.52 to 0.58 without.
 
 What the estimate leaves out
 ----------------------------
@@ -192,8 +242,11 @@ What the estimate leaves out
 * The tail term assumes hard switching. Softer switching lowers the second
   harmonic of the commutation, so F_tail is an upper bound in that respect.
 * Tail noise near 4 f0 and higher even harmonics is left out. With hard
-  switching 4 f0 would add up to 16% of F_tail, but the tail node's capacitance
-  shunts it.
+  switching 4 f0 would add up to 16% of F_tail, but the tail capacitor shunts
+  it more than at 2 f0.
+* The share h comes from the pairs' source impedance at the balanced point.
+  While the pairs switch, one side carries the whole tail current at a higher
+  g_m, so the sources look somewhat lower in impedance for part of the cycle.
 * Flicker noise and its upconversion are not estimated. The 1 MHz offset is
   taken to lie in the 1/f^2 region.
 * Rp is a small-signal figure at the balanced point. When F is large the

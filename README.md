@@ -30,7 +30,7 @@ SPICE subcircuit (see `doc/coil.rst`).
 | ibias | in | 50 uA sourced into the pin |
 | ref_clk | in | 32 MHz reference |
 | rst_n | in | asynchronous reset of the search, active low; bypasses the tail filter's resistor while low |
-| enable | in | starts the oscillator and, 4 reference cycles later, the search |
+| enable | in | starts the oscillator, bypasses the tail filter's resistor for about 90 ns and, 4 reference cycles later, starts the search |
 | window[6:0] | in | counting window in reference cycles, 64 in the product, 0 is illegal |
 | ratio[11:0] | in | target over 16 x f_ref in units of 1/64, 305 for 2.44 GHz |
 | out_p, out_n | out | buffered differential output, 50 fF load per side |
@@ -103,6 +103,7 @@ on 8 cores, over its aim of 30 minutes.
 make typical     # the whole circuit from reset with the 64-cycle window, at tt
 make test        # pytest, then signoff run signoff/abelia.toml, then the open items
 make coil L=3.73n F=2.44e9
+make noise-without-tail-capacitor   # the noise bench without the tail capacitor, every corner
 ```
 
 `make test` is what CI runs (`.ci/run`, which also installs numpy and pytest).
