@@ -24,7 +24,7 @@ xbias_n switch_n bias vss sky130_fd_pr__res_high_po w=0.35 l=80
 * The second inverter drives the bit's switch gates. The bias line goes to vss with
 * the bit on and to the tap through a transmission gate with the bit off. The tap
 * sits near mid-supply, so both pass devices are lvt to stay on at ss_cold.
-.subckt abelia_bank_select code gate bias tap vdd vss wn=0.42 wp=0.84
+.subckt abelia_bank_select code gate bias tap vdd vss wn=0.42 wp=0.84 wpass=0.42
 xinv_n code_b code vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv_p code_b code vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84
@@ -36,33 +36,26 @@ xdrive_p gate code_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w={wp}
 
 xpull bias gate vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpass_n tap code_b bias vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=0.42
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpass_p tap gate bias vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpass_n tap code_b bias vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w={wpass}
++ ad={wpass*0.29} as={wpass*0.29} pd={2*(wpass+0.29)} ps={2*(wpass+0.29)}
+xpass_p tap gate bias vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w={wpass}
++ ad={wpass*0.29} as={wpass*0.29} pd={2*(wpass+0.29)} ps={2*(wpass+0.29)}
 .ends abelia_bank_select
 
 .subckt abelia_bank tank_p tank_n code0 code1 code2 code3 code4 enable vdd vss
 
-* Off-state bias tap at vdd/2, 6 + 6 bars of 4k, about 38 uA at tt
+* Off-state bias tap at vdd/2, 2 + 2 bars of 4k, about 110 uA at tt
 * The divider hangs from the enable buffer, so a disabled macro draws no divider current.
-* Its 12k Thevenin against the 0.42 pF decap brings the tap back within 30 ns of enable;
-* at 141k the off switches sat low for hundreds of ns and pulled code 0 down 100 MHz.
+* At enable the tap charges every off unit's switch node through its bias resistor, about
+* 5 pF in all: 4k of Thevenin brings it within 15 mV by 150 ns at ss_cold, where 12k left
+* it 90 mV short and moved code 0 by 0.17% over the next microsecond.
 * The tap is held at vdd/2, not higher. When enable falls the tank common mode
 * rises by vdd/2 and an off switch node follows it by about 0.8 of that, so a
 * 0.7 vdd tap would put about 2.1 V across the off switch at 1.98 V.
 xdivider_top1 tap_supply divider_t1 vss sky130_fd_pr__res_high_po w=0.35 l=3
-xdivider_top2 divider_t1 divider_t2 vss sky130_fd_pr__res_high_po w=0.35 l=3
-xdivider_top3 divider_t2 divider_t3 vss sky130_fd_pr__res_high_po w=0.35 l=3
-xdivider_top4 divider_t3 divider_t4 vss sky130_fd_pr__res_high_po w=0.35 l=3
-xdivider_top5 divider_t4 divider_t5 vss sky130_fd_pr__res_high_po w=0.35 l=3
-xdivider_top6 divider_t5 tap vss sky130_fd_pr__res_high_po w=0.35 l=3
+xdivider_top2 divider_t1 tap vss sky130_fd_pr__res_high_po w=0.35 l=3
 xdivider_bottom1 tap divider_b1 vss sky130_fd_pr__res_high_po w=0.35 l=3
-xdivider_bottom2 divider_b1 divider_b2 vss sky130_fd_pr__res_high_po w=0.35 l=3
-xdivider_bottom3 divider_b2 divider_b3 vss sky130_fd_pr__res_high_po w=0.35 l=3
-xdivider_bottom4 divider_b3 divider_b4 vss sky130_fd_pr__res_high_po w=0.35 l=3
-xdivider_bottom5 divider_b4 divider_b5 vss sky130_fd_pr__res_high_po w=0.35 l=3
-xdivider_bottom6 divider_b5 vss vss sky130_fd_pr__res_high_po w=0.35 l=3
+xdivider_bottom2 divider_b1 vss vss sky130_fd_pr__res_high_po w=0.35 l=3
 xtap_decap tap vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * enable buffer feeding the divider
@@ -76,11 +69,13 @@ xsupply_p tap_supply enable_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=4
 + ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * Bit drivers, second inverter scaled to the bit's gate load
+* The pass gates of bits 3 and 4 are wider, because each carries the switch nodes of 8 or
+* 16 units back to the tap after enable or after the bit turns off.
 xselect0 code0 gate0 bias0 tap vdd vss abelia_bank_select wn=0.42 wp=0.84
 xselect1 code1 gate1 bias1 tap vdd vss abelia_bank_select wn=0.42 wp=0.84
 xselect2 code2 gate2 bias2 tap vdd vss abelia_bank_select wn=0.84 wp=1.68
-xselect3 code3 gate3 bias3 tap vdd vss abelia_bank_select wn=1.5 wp=3
-xselect4 code4 gate4 bias4 tap vdd vss abelia_bank_select wn=3 wp=6
+xselect3 code3 gate3 bias3 tap vdd vss abelia_bank_select wn=1.5 wp=3 wpass=1
+xselect4 code4 gate4 bias4 tap vdd vss abelia_bank_select wn=3 wp=6 wpass=2
 
 * Bit 0
 xunit0_0 tank_p tank_n gate0 bias0 vss abelia_bank_unit

@@ -24,9 +24,9 @@ xout dmir gate vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.5 nf=60
 + ad=87 as=89.9 pd=609 ps=629
 
 * steering to the core
-* lvt and wide so it drops under 20 mV of the tail's headroom at 2 mA
-xon tail en_buf dmir vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10
-+ ad=14.5 as=17.4 pd=110 ps=132
+* lvt and wide so it drops about 10 mV of the tail's headroom at 2 mA
+xon tail en_buf dmir vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20
++ ad=29 as=31.9 pd=205.8 ps=226.38
 
 * steering to vdd while disabled
 * narrow on purpose: its larger Vgs holds dmir near where the core holds it, so the output
@@ -43,11 +43,11 @@ xen_n en_b enable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xen_p en_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-* drives 100 um of steering gate, about 150 fF
-xbuf_n en_buf en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbuf_p en_buf en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2
+* drives 200 um of steering gate, about 300 fF
+xbuf_n en_buf en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
+xbuf_p en_buf en_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4
++ ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * one-shot delay
 xdelay_r en_buf delay vss sky130_fd_pr__res_high_po w=0.35 l=163

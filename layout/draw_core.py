@@ -9,9 +9,9 @@ import klayout.db as db
 CORE_N_FINGER_W = 5.0      # nfet_01v8_lvt pair, 20 fingers a side
 CORE_N_L = 0.15
 CORE_N_FINGERS = 20
-CORE_P_FINGER_W = 5.0      # pfet_01v8_lvt pair, 32 fingers a side
+CORE_P_FINGER_W = 5.0      # pfet_01v8_lvt pair, 36 fingers a side
 CORE_P_L = 0.35
-CORE_P_FINGERS = 32
+CORE_P_FINGERS = 36
 
 UNIT_MIM = 5.4             # cap_mim_m3_1 side, w = l
 UNIT_SWITCH_W = 19.5       # nfet_01v8 switch, total width
@@ -21,10 +21,12 @@ UNIT_BIAS_L = 80.0         # res_high_po w 0.35, one a side
 UNIT_BIAS_BARS = 7         # odd, so the bias end lands at the channel
 RES_W = 0.35
 
-DIVIDER_BAR_L = 3.0        # 6 + 6 bars, tap between them
+DIVIDER_BAR_L = 3.0        # 2 + 2 bars, tap between them
+DIVIDER_BARS = 4
 DECAP_MIM = 14.0
 SELECT_WN = [0.42, 0.42, 0.84, 1.5, 3.0]
 SELECT_WP = [0.84, 0.84, 1.68, 3.0, 6.0]
+SELECT_WPASS = [0.42, 0.42, 0.42, 1.0, 2.0]   # tap pass gates, wider for the bits with most units
 
 # Bank floor plan: bit of each unit, top row first; S is the spare
 BANK_MAP = [
@@ -85,6 +87,7 @@ class Drawing:
         for i in range(nx):
             for j in range(ny):
                 self.box(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
+        self.last_cuts = (sx, sy, snap(sx + (nx - 1) * pitch + size), snap(sy + (ny - 1) * pitch + size))
         return nx * ny
 
     def via(self, number, x1, y1, x2, y2):
@@ -143,10 +146,9 @@ def strip_contacts(draw, x, y0, y1):
     span = (count - 1) * 0.34 + 0.17
     start = snap((low + high - span) / 2)
     draw.box("li", x - 0.085, start - 0.08, x + 0.085, start + span + 0.08)
-    count = draw.cuts("mcon", x - 0.085, start, x + 0.085, start + span, 0.17, 0.19)
-    span = (count - 1) * 0.36 + 0.17
-    first = snap(start + ((count - 1) * 0.34 + 0.17 - span) / 2) if count > 1 else start
-    draw.box("met1", x - 0.13, min(low, first - 0.06), x + 0.13, max(high, first + span + 0.06))
+    draw.cuts("mcon", x - 0.085, start, x + 0.085, start + span, 0.17, 0.19)
+    _, first, _, last = draw.last_cuts
+    draw.box("met1", x - 0.13, min(low, first - 0.06), x + 0.13, max(high, last + 0.06))
 
 
 def poly_contact(draw, x, y):
@@ -458,8 +460,8 @@ def bank_unit(layout, name, geometry, bit):
     # Switch: strips p n p n, gates joined below the diffusion
     left = cx - g.switch_width / 2
     row = finger_row(draw, "nfet_01v8", left, g.switch_y, g.finger, UNIT_SWITCH_L, UNIT_SWITCH_FINGERS,
-                     gate_below=0.5, gate_above=0.2)
-    strap_y = g.switch_y - 0.5
+                     gate_below=0.6, gate_above=0.2)
+    strap_y = g.switch_y - 0.6
     pad = gate_strap(draw, row.gates[0] - UNIT_SWITCH_L / 2, row.gates[-1] + UNIT_SWITCH_L / 2, strap_y, [cx])[0]
     to_line(cx, pad[3], 0 if dummy else 1 + bit)
 
@@ -638,10 +640,10 @@ def select_devices(k):
         ("n", "nfet_01v8", "vss", f"code{k}", f"code_b{k}", 0.42, 0.15),
         ("n", "nfet_01v8", "vss", f"code_b{k}", f"gate{k}", SELECT_WN[k], 0.15),
         ("n", "nfet_01v8", "vss", f"gate{k}", f"bias{k}", 0.42, 0.15),
-        ("n", "nfet_01v8_lvt", "tap", f"code_b{k}", f"bias{k}", 0.42, 0.15),
+        ("n", "nfet_01v8_lvt", "tap", f"code_b{k}", f"bias{k}", SELECT_WPASS[k], 0.15),
         ("p", "pfet_01v8", "vdd", f"code{k}", f"code_b{k}", 0.84, 0.15),
         ("p", "pfet_01v8", "vdd", f"code_b{k}", f"gate{k}", SELECT_WP[k], 0.15),
-        ("p", "pfet_01v8_lvt", "tap", f"gate{k}", f"bias{k}", 0.42, 0.35),
+        ("p", "pfet_01v8_lvt", "tap", f"gate{k}", f"bias{k}", SELECT_WPASS[k], 0.35),
     ]
 
 
@@ -683,14 +685,14 @@ def periphery_device(draw, row, model, x, y0, width, length, nets, pins):
 
 
 def divider(draw, x, y0, pins):
-    """12 res_high_po bars of DIVIDER_BAR_L in series, tap_supply to vss, tap between bars 6 and 7."""
+    """DIVIDER_BARS res_high_po bars of DIVIDER_BAR_L in series, tap_supply to vss, tap at the middle."""
     bottom = y0 + 1.2 + HEAD
     bars = []
-    for k in range(12):
+    for k in range(DIVIDER_BARS):
         bx = x + k * 0.56
         bars.append((bx, poly_bar(draw, bx, bottom, DIVIDER_BAR_L)))
-    resistor_cover(draw, x, bottom - HEAD, x + 11 * 0.56 + RES_W, bottom + DIVIDER_BAR_L + HEAD)
-    for k in range(11):
+    resistor_cover(draw, x, bottom - HEAD, x + (DIVIDER_BARS - 1) * 0.56 + RES_W, bottom + DIVIDER_BAR_L + HEAD)
+    for k in range(DIVIDER_BARS - 1):
         (xa, heads), (xb, _) = bars[k], bars[k + 1]
         head = heads[0] if k % 2 == 0 else heads[1]
         draw.box("li", xa, head[1], xb + RES_W, head[3])
@@ -699,8 +701,9 @@ def divider(draw, x, y0, pins):
         draw.cuts("mcon", bx + 0.09, head[1] + 0.3, bx + 0.26, head[3] - 0.3, 0.17, 0.19)
         return draw.box("met1", bx + 0.03, head[1] + 0.25, bx + 0.32, head[3] - 0.25)
 
-    # Bar 1's upper head is tap_supply, the jumper over bars 6 and 7 is tap, bar 12's upper head is vss
-    for net, (bx, heads) in (("tap_supply", bars[0]), ("tap", bars[5]), ("vss", bars[11])):
+    # The first bar's upper head is tap_supply, the jumper over the middle two is tap, the last
+    # bar's upper head is vss
+    for net, (bx, heads) in (("tap_supply", bars[0]), ("tap", bars[DIVIDER_BARS // 2 - 1]), ("vss", bars[-1])):
         pad = contact(bx, heads[1])
         px = bx + RES_W / 2
         if net == "vss":
@@ -710,7 +713,7 @@ def divider(draw, x, y0, pins):
         draw.box("met1", px - 0.13, y - 0.16, px + 0.13, pad[3])
         draw.box("via1", px - 0.075, y - 0.075, px + 0.075, y + 0.075)
         pins.setdefault(net, []).append(px)
-    return x + 11 * 0.56 + RES_W
+    return x + (DIVIDER_BARS - 1) * 0.56 + RES_W
 
 
 def decap(draw, x, y0, pins):
