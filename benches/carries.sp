@@ -16,19 +16,17 @@ venable enable_drive 0 pwl(0 0 {enable_at} 0 {enable_at+100p} {vdd})
 rrst rst_drive rst_n 100
 renable enable_drive enable 100
 
-* codes 7, 8, 15, 16, 23 and 24 in turn, stepped at 175, 295, 327, 467 and 499 ns
+* codes 7, 8, 15, 16, 23 and 24 in turn, stepped at 175, 237, 271, 333 and 367 ns
 * Code 7 is read from 155 ns, 150 ns after enable, once the tail filter's bypass has released.
-* A step that switches bank units off shares the bank's off-state tap with their bias lines,
-* and the tap takes about 100 ns to recover, so 8, 16 and 24 are read 100 to 120 ns after
-* their steps. The steps to 15 and 23 only switch units on and are read after 12 ns.
-vcode0 code0_drive 0 pwl(0 {vdd} 175n {vdd} 175.1n 0 295n 0 295.1n {vdd} 327n {vdd}
-+ 327.1n 0 467n 0 467.1n {vdd} 499n {vdd} 499.1n 0)
-vcode1 code1_drive 0 pwl(0 {vdd} 175n {vdd} 175.1n 0 295n 0 295.1n {vdd} 327n {vdd}
-+ 327.1n 0 467n 0 467.1n {vdd} 499n {vdd} 499.1n 0)
-vcode2 code2_drive 0 pwl(0 {vdd} 175n {vdd} 175.1n 0 295n 0 295.1n {vdd} 327n {vdd}
-+ 327.1n 0 467n 0 467.1n {vdd} 499n {vdd} 499.1n 0)
-vcode3 code3_drive 0 pwl(0 0 175n 0 175.1n {vdd} 327n {vdd} 327.1n 0 499n 0 499.1n {vdd})
-vcode4 code4_drive 0 pwl(0 0 327n 0 327.1n {vdd})
+* A step that switches bank units off waits for the bank's off-state tap to recharge their
+* switch nodes, so 8, 16 and 24 are read 40 ns after their steps; the steps to 15 and 23 only
+* switch units on and are read after 12 ns. Without mismatch at tt the stepped run reads
+* every step within 1.1 MHz of six separate runs.
+vcode0 code0_drive 0 pwl(0 {vdd} 175n {vdd} 175.1n 0 237n 0 237.1n {vdd} 271n {vdd} 271.1n 0 333n 0 333.1n {vdd} 367n {vdd} 367.1n 0)
+vcode1 code1_drive 0 pwl(0 {vdd} 175n {vdd} 175.1n 0 237n 0 237.1n {vdd} 271n {vdd} 271.1n 0 333n 0 333.1n {vdd} 367n {vdd} 367.1n 0)
+vcode2 code2_drive 0 pwl(0 {vdd} 175n {vdd} 175.1n 0 237n 0 237.1n {vdd} 271n {vdd} 271.1n 0 333n 0 333.1n {vdd} 367n {vdd} 367.1n 0)
+vcode3 code3_drive 0 pwl(0 0 175n 0 175.1n {vdd} 271n {vdd} 271.1n 0 367n 0 367.1n {vdd})
+vcode4 code4_drive 0 pwl(0 0 271n 0 271.1n {vdd})
 rcode0 code0_drive code0 100
 rcode1 code1_drive code1 100
 rcode2 code2_drive code2 100
@@ -45,20 +43,20 @@ xkick xvco.tank_p xvco.tank_n abelia_kick delay={enable_at}
 .control
 * one run is one mismatch sample
 save v(xvco.tank_p) v(xvco.tank_n)
-tran 10p 620n
+tran 10p 430n 0 7p
 let swing = v(xvco.tank_p) - v(xvco.tank_n)
 meas tran first7 when swing=0 rise=1 td=155n > /dev/null
 meas tran last7 when swing=0 rise=41 td=155n > /dev/null
-meas tran first8 when swing=0 rise=1 td=275n > /dev/null
-meas tran last8 when swing=0 rise=41 td=275n > /dev/null
-meas tran first15 when swing=0 rise=1 td=307n > /dev/null
-meas tran last15 when swing=0 rise=41 td=307n > /dev/null
-meas tran first16 when swing=0 rise=1 td=447n > /dev/null
-meas tran last16 when swing=0 rise=41 td=447n > /dev/null
-meas tran first23 when swing=0 rise=1 td=479n > /dev/null
-meas tran last23 when swing=0 rise=41 td=479n > /dev/null
-meas tran first24 when swing=0 rise=1 td=599n > /dev/null
-meas tran last24 when swing=0 rise=41 td=599n > /dev/null
+meas tran first8 when swing=0 rise=1 td=215n > /dev/null
+meas tran last8 when swing=0 rise=41 td=215n > /dev/null
+meas tran first15 when swing=0 rise=1 td=249n > /dev/null
+meas tran last15 when swing=0 rise=41 td=249n > /dev/null
+meas tran first16 when swing=0 rise=1 td=311n > /dev/null
+meas tran last16 when swing=0 rise=41 td=311n > /dev/null
+meas tran first23 when swing=0 rise=1 td=345n > /dev/null
+meas tran last23 when swing=0 rise=41 td=345n > /dev/null
+meas tran first24 when swing=0 rise=1 td=407n > /dev/null
+meas tran last24 when swing=0 rise=41 td=407n > /dev/null
 let f_code7_mhz = 40/(last7 - first7)/1e6
 let f_code8_mhz = 40/(last8 - first8)/1e6
 let f_code15_mhz = 40/(last15 - first15)/1e6
@@ -68,7 +66,7 @@ let f_code24_mhz = 40/(last24 - first24)/1e6
 print f_code7_mhz f_code8_mhz f_code15_mhz f_code16_mhz f_code23_mhz f_code24_mhz
 
 * a window that runs past its code's next step would mix two codes
-let overrun = (last7 gt 175n) + (last8 gt 295n) + (last15 gt 327n) + (last16 gt 467n) + (last23 gt 499n)
+let overrun = (last7 gt 175n) + (last8 gt 237n) + (last15 gt 271n) + (last16 gt 333n) + (last23 gt 367n)
 if overrun > 0
   echo "a 40-period window runs past the next code step"
 else

@@ -124,7 +124,7 @@ foreach code 0 31
   alterparam code=$code
   reset
   save v(enable) v(xvco.tank_p) v(xvco.tank_n) v(div_out) v(vdd) v(out_p)
-  tran 10p 305n
+  tran 10p 305n 0 7p
   let tank = v(xvco.tank_p) - v(xvco.tank_n)
   wrdata settle_code{$code}.txt v(enable) tank v(div_out) v(vdd)
 

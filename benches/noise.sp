@@ -116,7 +116,7 @@ foreach code 0 16 31
   * The tail filter's bypass has released by then at every corner (settle bench).
   * The measures are sent to /dev/null so that their lines are not taken as figures.
   save v(xvco.tank_p) v(xvco.tank_n)
-  tran 10p 160n
+  tran 10p 160n 0 7p
   let swing = v(xvco.tank_p) - v(xvco.tank_n)
   meas tran edge_first when swing=0 rise=1 td=$window_start > /dev/null
   meas tran edge_last when swing=0 rise=15 td=$window_start > /dev/null

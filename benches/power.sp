@@ -51,7 +51,7 @@ foreach code 0 31
   alterparam code = $code
   reset
   save i(vsupply) v(vdd) v(div_out) v(xvco.tank_p) v(xvco.tank_n)
-  tran 10p 255n
+  tran 10p 255n 0 7p
   let swing = v(xvco.tank_p) - v(xvco.tank_n)
   meas tran tank_running when swing=0 rise=150 td=155n > /dev/null
   meas tran divider_running when v(div_out)=0.9 rise=9 td=155n > /dev/null

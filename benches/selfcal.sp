@@ -16,7 +16,8 @@ abelia_tank selfcal: the whole circuit from reset with the 64-cycle window
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(error)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9)
 + v(xtank.xvco.tank_p) v(xtank.xvco.tank_n)
-tran 1n 11u
+set xtrtol=7
+tran 1n 11u 0 7p
 .endc
 .include benches/tank_measure.spice
 .end

@@ -46,7 +46,7 @@ foreach code 0 31
   alterparam code = $code
   reset
   save v(enable) v(xvco.tank_p) v(xvco.tank_n) v(xvco.xtail.gate) v(ibias) v(xvco.xtail.bypass)
-  tran 10p 1010n
+  tran 10p 1010n 0 7p
   let swing = v(xvco.tank_p) - v(xvco.tank_n)
   let gate_error = v(xvco.xtail.gate) - v(ibias)
   wrdata tail_settle_code{$code}.txt v(enable) swing gate_error v(xvco.xtail.bypass)

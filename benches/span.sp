@@ -51,7 +51,7 @@ foreach code 0 31
   alterparam code = $code
   reset
   save v(xvco.tank_p) v(xvco.tank_n)
-  tran 10p 178n
+  tran 10p 185n 0 7p
   let swing = v(xvco.tank_p) - v(xvco.tank_n)
   meas tran first when swing=0 rise=1 td=155n > /dev/null
   meas tran last when swing=0 rise=41 td=155n > /dev/null

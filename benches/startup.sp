@@ -54,7 +54,7 @@ foreach code 0 31
   alterparam code = $code
   reset
   save v(xvco.tank_p) v(xvco.tank_n)
-  tran 10p 80n
+  tran 10p 80n 0 7p
   let swing = v(xvco.tank_p) - v(xvco.tank_n)
   wrdata startup_code{$code}.txt swing
 end
