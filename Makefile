@@ -6,7 +6,7 @@ F ?= 2.44e9
 
 COSIM := build/cosim/abelia_cal_cosim.so
 
-.PHONY: all coil coil-check cosim typical layout pictures extract noise-without-tail-capacitor test clean
+.PHONY: all coil coil-check cosim typical corners mc crossings layout pictures extract noise-without-tail-capacitor test clean
 
 all: coil-check cosim
 
@@ -30,6 +30,34 @@ $(COSIM): rtl/abelia_cal.sv sim/abelia_cal_cosim.v
 # whole circuit from reset with the 64-cycle window, at tt
 typical: cosim
 	signoff sim signoff/abelia.toml selfcal --corner tt
+
+# every bench at the three corners, nominal devices, one run folder each; figures in build/corners/*.log
+JOBS ?= $(shell nproc)
+CORNER_BENCHES := selfcal search settle carries clock_input noise power span startup divider bank bypass coil
+corners: cosim extract
+	rm -rf build/corners
+	mkdir -p build/corners
+	for bench in $(CORNER_BENCHES); do for corner in tt ss_cold ff_hot; do echo $$bench $$corner; done; done | \
+	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim signoff/abelia.toml $$0 --corner $$1 --samples 0 \
+	    --out build/corners/$$0-$$1 > build/corners/$$0-$$1.log 2>&1; echo "$$0 $$1: exit $$?"'
+	grep -h "^[a-z_]* [a-z_]*: " build/corners/*.log
+
+# carries under mismatch, 200 samples at tt
+mc: extract
+	signoff sim signoff/abelia.toml carries --corner tt --samples 200 --out build/mc
+
+# each block's shortest bench at the specification's crossings, once, outside CI
+CROSSING_BENCHES := coil span startup bypass settle bank clock_input divider
+crossings: extract
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  echo "$$bench ff_hot vdd=1.62"; echo "$$bench ss_cold vdd=1.98"; \
+	  echo "$$bench ss_cold_lowrc -"; echo "$$bench ff_hot_highrc -"; done | \
+	  xargs -P $(JOBS) -n 3 sh -c 'at=""; [ "$$2" = - ] || at="--at $$2"; \
+	    signoff sim benches/crossings.toml $$0 --corner $$1 $$at --samples 0 -D tag=$$0-$$1 \
+	    --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; echo "$$0 $$1 $$2: exit $$?"'
+	grep -h "^[a-z_]* [a-z_]*.*: " build/crossings/*.log
 
 # drawn core and bank
 layout:

@@ -3,6 +3,12 @@
 
 * tank
 xcoil tank_p tank_n vss abelia_coil
+
+* tank route, estimated
+* about 250 um of 5 um met5 a side from the coil's ends past the core and the bank to the
+* buffer, 12 fF a side per 100 um; the drawn core and bank carry their own wiring
+cw_route_p tank_p vss 30f
+cw_route_n tank_n vss 30f
 xcore tank_p tank_n tail vdd vss abelia_core
 xbank tank_p tank_n code0 code1 code2 code3 code4 enable vdd vss abelia_bank
 

@@ -70,62 +70,91 @@ end
 let c_step_ff = c_code31_ff - c_code0_ff
 print c_step_ff
 
-* Stress at code 0: every switch, MIM and bias resistor, the bias lines and the tap.
-* The inverters and the select gates' rail pairs sit across the supply and see
-* exactly vdd, so they are left out.
+* Stress at code 0: one unit of each bit, the bias lines and the tap. A bit's units sit in
+* parallel and see the same voltages, so the first unit of each stands for the rest; the
+* names are typed out because signoff maps a probe into an extracted cell only when it is
+* written out in the deck. The inverters and the select gates' rail pairs sit across the
+* supply and see exactly vdd, so they are left out.
 destroy all
 alterparam code = 0
 reset
 save v(vdd) v(tank_p) v(tank_n) v(xdut.tap)
-let bit = 0
-let units = 1
-while bit < 5
-  set b = "$&bit"
-  save v(xdut.gate{$b}) v(xdut.bias{$b})
-  let unit = 0
-  while unit < units
-    set u = "$&unit"
-    save v(xdut.xunit{$b}_{$u}.switch_p) v(xdut.xunit{$b}_{$u}.switch_n)
-    let unit = unit + 1
-  end
-  let bit = bit + 1
-  let units = units*2
-end
+save v(xdut.gate0) v(xdut.gate1) v(xdut.gate2) v(xdut.gate3) v(xdut.gate4)
+save v(xdut.bias0) v(xdut.bias1) v(xdut.bias2) v(xdut.bias3) v(xdut.bias4)
+save v(xdut.xunit0_0.switch_p) v(xdut.xunit0_0.switch_n) v(xdut.xunit1_0.switch_p) v(xdut.xunit1_0.switch_n)
+save v(xdut.xunit2_0.switch_p) v(xdut.xunit2_0.switch_n) v(xdut.xunit3_0.switch_p) v(xdut.xunit3_0.switch_n)
+save v(xdut.xunit4_0.switch_p) v(xdut.xunit4_0.switch_n)
 tran 5p 14n 0 5p
 let run_end = time[length(time) - 1]
 
 * Largest voltage between any two terminals, over the whole run
 let v_switch_max = max(vecmax(abs(v(xdut.tap))), vecmax(abs(v(vdd) - v(xdut.tap))))
-let bit = 0
-let units = 1
-while bit < 5
-  set b = "$&bit"
-  let gate = v(xdut.gate{$b})
-  let bias = v(xdut.bias{$b})
-  let v_switch_max = max(v_switch_max, vecmax(abs(bias)))
-  let v_switch_max = max(v_switch_max, vecmax(abs(bias - gate)))
-  let v_switch_max = max(v_switch_max, vecmax(abs(bias - v(xdut.tap))))
-  let v_switch_max = max(v_switch_max, vecmax(abs(v(vdd) - bias)))
-  let v_switch_max = max(v_switch_max, vecmax(abs(gate)))
-  let unit = 0
-  while unit < units
-    set u = "$&unit"
-    let switch_p = v(xdut.xunit{$b}_{$u}.switch_p)
-    let switch_n = v(xdut.xunit{$b}_{$u}.switch_n)
-    let v_switch_max = max(v_switch_max, vecmax(abs(switch_p - switch_n)))
-    let v_switch_max = max(v_switch_max, vecmax(abs(switch_p - gate)))
-    let v_switch_max = max(v_switch_max, vecmax(abs(switch_n - gate)))
-    let v_switch_max = max(v_switch_max, vecmax(abs(switch_p)))
-    let v_switch_max = max(v_switch_max, vecmax(abs(switch_n)))
-    let v_switch_max = max(v_switch_max, vecmax(abs(v(tank_p) - switch_p)))
-    let v_switch_max = max(v_switch_max, vecmax(abs(v(tank_n) - switch_n)))
-    let v_switch_max = max(v_switch_max, vecmax(abs(switch_p - bias)))
-    let v_switch_max = max(v_switch_max, vecmax(abs(switch_n - bias)))
-    let unit = unit + 1
-  end
-  let bit = bit + 1
-  let units = units*2
-end
+
+* bit 0
+let gate = v(xdut.gate0)
+let bias = v(xdut.bias0)
+let switch_p = v(xdut.xunit0_0.switch_p)
+let switch_n = v(xdut.xunit0_0.switch_n)
+let v_switch_max = max(v_switch_max, max(vecmax(abs(bias)), vecmax(abs(v(vdd) - bias))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(bias - gate)), vecmax(abs(bias - v(xdut.tap)))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(gate)), vecmax(abs(switch_p - switch_n))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(switch_p - gate)), vecmax(abs(switch_n - gate))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(switch_p)), vecmax(abs(switch_n))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(v(tank_p) - switch_p)), vecmax(abs(v(tank_n) - switch_n))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(switch_p - bias)), vecmax(abs(switch_n - bias))))
+
+* bit 1
+let gate = v(xdut.gate1)
+let bias = v(xdut.bias1)
+let switch_p = v(xdut.xunit1_0.switch_p)
+let switch_n = v(xdut.xunit1_0.switch_n)
+let v_switch_max = max(v_switch_max, max(vecmax(abs(bias)), vecmax(abs(v(vdd) - bias))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(bias - gate)), vecmax(abs(bias - v(xdut.tap)))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(gate)), vecmax(abs(switch_p - switch_n))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(switch_p - gate)), vecmax(abs(switch_n - gate))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(switch_p)), vecmax(abs(switch_n))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(v(tank_p) - switch_p)), vecmax(abs(v(tank_n) - switch_n))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(switch_p - bias)), vecmax(abs(switch_n - bias))))
+
+* bit 2
+let gate = v(xdut.gate2)
+let bias = v(xdut.bias2)
+let switch_p = v(xdut.xunit2_0.switch_p)
+let switch_n = v(xdut.xunit2_0.switch_n)
+let v_switch_max = max(v_switch_max, max(vecmax(abs(bias)), vecmax(abs(v(vdd) - bias))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(bias - gate)), vecmax(abs(bias - v(xdut.tap)))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(gate)), vecmax(abs(switch_p - switch_n))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(switch_p - gate)), vecmax(abs(switch_n - gate))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(switch_p)), vecmax(abs(switch_n))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(v(tank_p) - switch_p)), vecmax(abs(v(tank_n) - switch_n))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(switch_p - bias)), vecmax(abs(switch_n - bias))))
+
+* bit 3
+let gate = v(xdut.gate3)
+let bias = v(xdut.bias3)
+let switch_p = v(xdut.xunit3_0.switch_p)
+let switch_n = v(xdut.xunit3_0.switch_n)
+let v_switch_max = max(v_switch_max, max(vecmax(abs(bias)), vecmax(abs(v(vdd) - bias))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(bias - gate)), vecmax(abs(bias - v(xdut.tap)))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(gate)), vecmax(abs(switch_p - switch_n))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(switch_p - gate)), vecmax(abs(switch_n - gate))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(switch_p)), vecmax(abs(switch_n))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(v(tank_p) - switch_p)), vecmax(abs(v(tank_n) - switch_n))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(switch_p - bias)), vecmax(abs(switch_n - bias))))
+
+* bit 4
+let gate = v(xdut.gate4)
+let bias = v(xdut.bias4)
+let switch_p = v(xdut.xunit4_0.switch_p)
+let switch_n = v(xdut.xunit4_0.switch_n)
+let v_switch_max = max(v_switch_max, max(vecmax(abs(bias)), vecmax(abs(v(vdd) - bias))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(bias - gate)), vecmax(abs(bias - v(xdut.tap)))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(gate)), vecmax(abs(switch_p - switch_n))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(switch_p - gate)), vecmax(abs(switch_n - gate))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(switch_p)), vecmax(abs(switch_n))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(v(tank_p) - switch_p)), vecmax(abs(v(tank_n) - switch_n))))
+let v_switch_max = max(v_switch_max, max(vecmax(abs(switch_p - bias)), vecmax(abs(switch_n - bias))))
+
 * A transient that stopped early prints no figure
 if run_end > 13.99e-9
   print v_switch_max

@@ -575,6 +575,7 @@ def bank_array(layout, draw, geometry):
     cells[None] = bank_unit(layout, "bank_unit_spare", g, None)
     cells["ring"] = ring_unit(layout, "bank_unit_ring", g)
     rows, columns = len(BANK_MAP) + 2, len(BANK_MAP[0]) + 2
+    counts = {bit: 0 for bit in range(5)}
     for row in range(rows):
         for column in range(columns):
             inner = 0 < row < rows - 1 and 0 < column < columns - 1
@@ -586,6 +587,16 @@ def bank_array(layout, draw, geometry):
                 draw.place(cells[bit], (column + 1) * g.pitch_x, row * g.pitch_y, mirror=True, rotate=180)
             else:
                 draw.place(cells[bit], column * g.pitch_x, row * g.pitch_y)
+
+            # Each unit's switch nodes are labelled with the schematic's instance name, so the
+            # extracted netlist keeps them apart and a bench can probe every unit.
+            if bit in counts:
+                name = f"xunit{bit}_{counts[bit]}"
+                counts[bit] += 1
+                for node, sign in (("switch_p", -1), ("switch_n", 1)):
+                    local = g.centre + sign * (g.switch_width / 2 - SD / 2)
+                    x = (column + 1) * g.pitch_x - local if column % 2 else column * g.pitch_x + local
+                    draw.label("met1", f"{name}/{node}", x, row * g.pitch_y + g.switch_y + g.finger / 2)
     width, height = columns * g.pitch_x, rows * g.pitch_y
 
     # Tank buses on met5, one a MIM column, tank_p's header above the array and tank_n's below it.
