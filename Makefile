@@ -1,12 +1,11 @@
 # abelia-tank
 PYTHON ?= python3
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 L ?= 3.73n
 F ?= 2.44e9
 
 COSIM := build/cosim/abelia_cal_cosim.so
 
-.PHONY: all coil coil-check cosim typical corners mc crossings layout pictures extract noise-without-tail-capacitor test clean
+.PHONY: all coil coil-check cosim typical corners mc crossings ramps layout pictures extract noise-without-tail-capacitor test clean
 
 all: coil-check cosim
 
@@ -59,9 +58,17 @@ crossings: extract
 	    --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; echo "$$0 $$1 $$2: exit $$?"'
 	grep -h "^[a-z_]* [a-z_]*.*: " build/crossings/*.log
 
+# the whole circuit from a supply ramp at ss_cold and ff_hot, once, outside CI
+ramps: cosim extract
+	for corner in ss_cold ff_hot; do \
+	  signoff sim benches/crossings.toml ramp --corner $$corner -D tag=ramp-$$corner \
+	    --out build/ramps/$$corner > build/ramps-$$corner.log 2>&1 & \
+	done; wait
+	grep -h "^ramp" build/ramps-*.log
+
 # drawn core and bank
 layout:
-	$(KLAYOUT_PYTHON) layout/draw_core.py --out build/layout
+	$(PYTHON) layout/draw_core.py --out build/layout
 
 # their pictures in doc/
 pictures: layout
@@ -94,9 +101,15 @@ noise-without-tail-capacitor: extract
 	  --out build/signoff/ff_hot_1v62 > ../ff_hot_1v62.log 2>&1
 	grep -h "pn_1mhz_dbc\|f_tail" $(WITHOUT_CAPACITOR)/*.log
 
-test: all
+# The drawn blocks' configuration runs beside the macro's, whose selfcal run is the longest.
+test: all extract
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/abelia.toml; status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	signoff run signoff/abelia_layout.toml > build/signoff_layout.log 2>&1 & layout=$$!; \
+	signoff run signoff/abelia.toml > build/signoff_macro.log 2>&1; macro=$$?; \
+	wait $$layout; drawn=$$?; \
+	cat build/signoff_layout.log; echo; cat build/signoff_macro.log; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	[ $$drawn = 0 ] && [ $$macro = 0 ]
 
 clean:
 	rm -rf build
