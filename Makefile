@@ -45,13 +45,14 @@ corners: cosim extract
 mc: extract
 	signoff sim signoff/abelia.toml carries --corner tt --samples 200 --out build/mc
 
-# each block's shortest bench at the specification's crossings, once, outside CI
+# each block's shortest bench at the specification's crossings, once, outside CI; the coil is
+# passive, so it takes the R and C crossings only
 CROSSING_BENCHES := coil span startup bypass settle bank clock_input divider
 crossings: extract
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
-	  echo "$$bench ff_hot vdd=1.62"; echo "$$bench ss_cold vdd=1.98"; \
+	  if [ $$bench != coil ]; then echo "$$bench ff_hot vdd=1.62"; echo "$$bench ss_cold vdd=1.98"; fi; \
 	  echo "$$bench ss_cold_lowrc -"; echo "$$bench ff_hot_highrc -"; done | \
 	  xargs -P $(JOBS) -n 3 sh -c 'at=""; [ "$$2" = - ] || at="--at $$2"; \
 	    signoff sim benches/crossings.toml $$0 --corner $$1 $$at --samples 0 -D tag=$$0-$$1 \

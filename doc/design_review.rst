@@ -2,9 +2,13 @@ Design review
 =============
 
 The plan was read for faults before any design work, and it was fixed as the
-table shows. A second reading of the plan, with nothing simulated, added S1
-and S2; each was then run on the shortest bench that shows it. Figures come from the schematic, at the bench and corner named, run
-with ``signoff sim signoff/abelia.toml BENCH --corner CORNER``.
+table shows (R1 to R10). A second reading of the plan, with nothing simulated,
+added S1 and S2. The first cut was then read as netlists and waveforms and run
+at tt, at the crossings and for 1.5 us after enable, which added R11 to R18.
+Each case names the row or run that covers it. Rows are judged by
+``signoff run signoff/abelia.toml`` (the drawn core and bank extracted) and
+``signoff run signoff/abelia_layout.toml``; ``doc/corners.rst`` holds the
+crossing, ramp and mismatch runs.
 
 .. list-table::
    :header-rows: 1
@@ -19,10 +23,11 @@ with ``signoff sim signoff/abelia.toml BENCH --corner CORNER``.
      - high
      - At ss_cold and 1.62 V the complementary stack leaves the tail device in
        triode, so start-up and phase noise fail there.
-     - pfet_01v8_lvt pair of 320 um at L 0.35, nfet_01v8_lvt pair of 120 um at
-       L 0.15 (the lowest Vgs and a third of the gate capacitance of L 0.35),
-       and a tail mirror at L 0.5 rather than 1 um, so that its vdsat stays near
-       85 mV.
+     - pfet_01v8_lvt pair at L 0.35 and nfet_01v8_lvt pair at L 0.15 (the
+       lowest Vgs and a third of the gate capacitance of L 0.35), tail mirror
+       at L 0.5, and a 200 um lvt steering switch that drops about 10 mV.
+       After the drawn parasitics the pairs were cut to 180 and 100 um (R13,
+       R18), which leaves the tail about 25 mV of saturation margin.
      - ``tail_headroom`` row on the startup bench at ss_cold (Vds minus Vdsat
        of the tail device, enable high, no oscillation).
    * - R2
@@ -35,16 +40,18 @@ with ``signoff sim signoff/abelia.toml BENCH --corner CORNER``.
      - Off switch nodes biased to vdd see 2.42 V at ff_hot.
      - Off-state bias at vdd/2, not 0.7 vdd: with the kick when enable falls a
        0.69 vdd tap still reached 2.14 V at ff_hot in the bank bench.
-     - ``bank_switch_stress`` row on the bank bench, every corner.
+     - ``bank_switch_stress`` row on the bank bench, every corner, on the
+       first unit of each bit of the extracted bank.
    * - R4
      - medium
      - The tail filter is not settled at enable, and a drain switch kicks its
        gate.
-     - Filter resistor bypassed while rst_n is low. Enable steers the output
-       current between the core and a narrow path to vdd, which holds the
-       output drain near where the core holds it.
-     - The benches start with the filter settled. The supply-ramp runs at
-       ss_cold and ff_hot are not run yet (pending).
+     - Filter resistor bypassed while rst_n is low and for a one-shot of about
+       90 ns after enable (R11). Enable steers the output current between the
+       core and a narrow path to vdd.
+     - ``make ramps``: the whole circuit from a supply ramp at ss_cold and
+       ff_hot, with the tail current over the first and last window
+       (``corners.rst``).
    * - R5
      - medium
      - The common-mode step at enable turns the followers off for 1 to 3 R C.
@@ -62,24 +69,21 @@ with ``signoff sim signoff/abelia.toml BENCH --corner CORNER``.
    * - R7
      - medium
      - With the full MIM expression code 31 lands at 2.28 to 2.30 GHz at ff_hot.
-     - Every unit uses the kit's cap_mim_m3_1 model. The band was moved down
-       after the first span run (see ``failures.rst``).
-     - ``span_bottom`` at ff_hot: 2.17 GHz.
+     - Every unit uses the kit's cap_mim_m3_1 model, and the band was widened
+       (R18).
+     - ``span_bottom`` at ff_hot and at ff_hot_highrc (``corners.rst``).
    * - R8
      - medium
      - selfcal runs past the default 30-minute limit.
-     - The 1.3 us search run was timed first: 10 min at tt. That projects to
-       about 85 min for the 11 us selfcal run, so its bench sets
-       ``minutes = 120``. ngspice lowers trtol to 1 in any deck with an XSPICE
-       device, which doubles the time points (see ``failures.rst``), so the
-       projection exceeds the plan's 20 to 40 minutes. In the last CI run of 2026-12-25 it took 45 min.
+     - The bench sets ``minutes = 120``. Its run time is cut at its cause
+       (R17).
      - Run time of selfcal in the README's results.
    * - R9
      - low
      - .noise at the balanced point cannot see the tail device's noise.
      - F includes a tail term from the tail device's noise at twice the
        carrier, weighted as derived in ``phase_noise.rst``.
-     - noise bench prints ``f_core`` and ``f_total``.
+     - noise bench prints ``f_core``, ``f_tail`` and ``f_total``.
    * - R10
      - low
      - A window of 0 or a dead oscillator ends the search at code 0 with done.
@@ -91,18 +95,84 @@ with ``signoff sim signoff/abelia.toml BENCH --corner CORNER``.
      - medium
      - The span rows can pass on the schematic while the drawn core, with its
        extra wiring capacitance, misses the band.
-     - The span rows are meant for the extracted core and bank at every corner.
-       Until they are drawn, the schematic figures stand with the layout listed
-       as pending, and the top of the band keeps 56 MHz of margin at ff_hot (2.656 GHz).
-     - Pending (``layout``, ``extracted_core``).
+     - The core and bank are drawn, and every bench of the macro simulates
+       them extracted.
+     - ``span_top`` and ``span_bottom`` in ``signoff/abelia_layout.toml``
+       (Magic's netlist) and in ``signoff/abelia.toml`` (the reduced one).
    * - S2
      - medium
      - With ibias removed and enable low, the self-biased clock input still
        conducts from vdd to vss.
      - abelia_clock_input has an enable that cuts the first inverter's current
-       and parks its output at vdd, so the divider's clock rests low, and the
-       divider has keepers, so a stopped clock leaves no node at mid-rail. The
-       bias dividers of the buffer and of the bank's off-state tap hang from
-       their own enable buffers, so they draw nothing while disabled.
+       and parks its output at vdd, and the divider has keepers. The bias
+       dividers of the buffer and of the bank's off-state tap hang from their
+       own enable buffers, so they draw nothing while disabled.
      - ``power_down_current`` row on the clock_input bench (whole macro, enable
-       low, ibias removed): 0.06 uA at tt, 5.3 uA at ff_hot.
+       low, ibias removed), every corner and crossing.
+   * - R11
+     - high
+     - The filtered tail gate was kicked about 10 mV at enable and relaxed with
+       the 0.9 us filter, so the carrier moved by 1% and the supply current by
+       4% over the first 1.5 us, while span, power and noise read 30 to 55 ns
+       after enable.
+     - A one-shot in abelia_tail (a res_high_po and MIM delay and a few gates)
+       holds the bypass closed for about 90 ns after enable. Every bench reads
+       frequency, amplitude and power from 150 ns after enable.
+     - ``tail_settle`` row (gate within 0.5 mV of the diode 150 ns after
+       enable, every corner), ``tail_bypass_release`` (opens before 150 ns),
+       and the drift to 1 us printed beside them.
+   * - R12
+     - high
+     - The 4 um nfet_01v8 bypass switch was subthreshold at ss_cold (56 ns for
+       the 4.4 pF).
+     - A 6 um nfet_01v8_lvt in a p-well of its own, tied to the diode node,
+       with a complementary dummy for its charge. The one-shot lasts more than
+       five bypass time constants.
+     - ``tail_bypass_tau`` (10 ns at most) and ``tail_bypass_length`` (five
+       time constants at least) on the bypass bench, every corner and
+       crossing.
+   * - R13
+     - high
+     - The drawn core and bank add capacitance that the schematic did not
+       carry, and the tank route belongs to neither cell.
+     - A unit and a core slice were drawn and extracted first; the full
+       extraction then showed about 260 fF more than the schematic, and the
+       core was narrowed and the bank unit enlarged (``failures.rst``).
+       abelia_vco carries an estimated 30 fF a side for the tank route.
+     - ``span_top`` on the extracted blocks at every corner; the unit and
+       slice figures in ``layout.rst``.
+   * - R14
+     - medium
+     - The tail device's noise at twice the carrier reached the pairs (F_tail
+       7.4 of 13.1 at ff_hot and 1.62 V).
+     - A 3.1 pF MIM from the tail node to vss.
+     - ``phase_noise`` and the stretch row at tt; ``startup_envelope`` (no
+       squegging); with and without the capacitor in ``phase_noise.rst``.
+   * - R15
+     - medium
+     - An ideal source held the tail fixture's output, so the noise bench
+       could not see a tail capacitor.
+     - The tail's short-circuit noise is read from a held copy and its share
+       into the pairs through a 0 V sense source into a core fixture.
+     - noise bench, ``make noise-without-tail-capacitor``.
+   * - R16
+     - medium
+     - A tail capacitor moves the carrier, so a model fitted with the core
+       biased some other way loses its budget.
+     - The model's fit will bias the core through the real abelia_tail.
+     - Not built yet (pending ``model``, ``model_agreement``).
+   * - R17
+     - high
+     - CI took 49 to 82 minutes, selfcal alone 45 to 80, because ngspice lowers
+       trtol to 1 in any deck with an XSPICE device.
+     - search and selfcal run with ``set xtrtol=7`` and every oscillator
+       transient at a 7 ps maximum step; the drawn blocks are simulated from a
+       reduced extraction that runs as fast as the schematic.
+     - CI wall time and selfcal's run time in the README's results.
+   * - R18
+     - high
+     - The passive crossings squeeze the band from both ends.
+     - The band was widened with a larger bank step against less fixed
+       capacitance (5.4 um units with 19.5 um switches, narrower pairs).
+     - ``make crossings``: span at ss_cold_lowrc and ff_hot_highrc, extracted
+       and settled, with 157 and 68 MHz of margin (``corners.rst``).

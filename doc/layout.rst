@@ -4,9 +4,10 @@ Layout
 The core and the capacitor bank are drawn by ``layout/draw_core.py``, a
 klayout.db script that builds every device from the kit's layers (the kit's
 KLayout PCells do not load here). ``make layout`` writes
-``build/layout/abelia_core.gds`` and ``build/layout/abelia_bank.gds`` and the
-pictures in ``doc/``, and ``make extract`` writes the extracted netlists to
-``build/extracted/``. Both cells are checked in ``signoff/abelia_layout.toml``.
+``build/layout/abelia_core.gds`` and ``build/layout/abelia_bank.gds``,
+``make pictures`` redraws the pictures in ``doc/``, and ``make extract`` writes
+Magic's extracted netlists to ``build/extracted/`` with ``signoff extract`` and
+then the reduced netlists that the macro's configuration simulates (see below). Both cells are checked in ``signoff/abelia_layout.toml``.
 Every device size is a constant at the top of the script, so a new size is one
 edit and a rerun.
 
@@ -16,8 +17,8 @@ edit and a rerun.
 Core
 ----
 
-Each pair sits in one row of fingers 5 um wide: the nfet_01v8_lvt pair (24
-fingers a side, L 0.15) at the bottom and the pfet_01v8_lvt pair (64 fingers a
+Each pair sits in one row of fingers 5 um wide: the nfet_01v8_lvt pair (20
+fingers a side, L 0.15) at the bottom and the pfet_01v8_lvt pair (36 fingers a
 side, L 0.35) at the top. Two fingers share a drain, and the pairs of fingers
 run A B B A along the row, so each side's centroid is the row's centre. A
 dummy gate at each end is tied to the row's source rail together with both
@@ -96,8 +97,11 @@ unit turned half a turn, tank_p for tank_n. The tank buses are met5 at the
 minimum width of 1.6 um, one over each MIM column, and leave the dummy columns
 bare. tank_p's buses rise to a header above the array and tank_n's fall to one
 below it, so both nets see the same wire. Drawn 4 um wide over every column
-and all alike, the buses gave 136 fF between tank_p and tank_n and 113 fF from
-each to vss. Now the figures are 23 fF and 54 to 59 fF.
+and all alike (an early draw at the 4.8 um unit), the buses gave 136 fF between
+tank_p and tank_n and 113 fF from each to vss. At the 5.4 um unit the bank now
+extracts to 22 fF between the tank nets and 56 and 61 fF from tank_p and tank_n
+to vss. The header below the array sits next to the drivers' tracks, so tank_n
+carries about 5 fF more to vss than tank_p.
 
 The spare is drawn like a unit but with every node on vss: the switch's
 strips, its gate, the bias ends and both plates of each MIM (the top plate
@@ -112,8 +116,9 @@ needs no line for the spare or the ring.
 A spine of met3 lines on the array's left picks up each channel line in every
 row and runs down to the drivers. Under the array, in one row, sit the five
 bit drivers (abelia_bank_select, one single-gate device per finger), the enable
-buffer, the divider of twelve 3 um bars with the tap between bars 6 and 7, and
-the 14 um decap. Their nets run on met2 tracks between the nmos and the pmos
+buffer, the divider of four 3 um bars with the tap between bars 2 and 3, and
+the 14 um decap. The pass gates of bits 3 and 4 are 1 and 2 um wide, drawn as
+parallel fingers. Their nets run on met2 tracks between the nmos and the pmos
 row.
 
 =============  =====  ===================================
@@ -130,8 +135,8 @@ vss            met1   substrate tie under the drivers
 Extracted capacitance of a unit and a core slice
 ------------------------------------------------
 
-A lone unit of bit 0 and a core slice (one A B B A group a row, with its
-dummies) were drawn with ``layout/draw_core.py --probe`` and extracted with
+A lone unit of bit 0 (at the first cut's 4.8 um MIM and 14 um switch) and a
+core slice (one A B B A group a row, with its dummies) were drawn with ``layout/draw_core.py --probe`` and extracted with
 capacitance only through a scratch configuration of kind analog. The figures
 are Magic's wiring capacitance on the extracted layout, with the device models'
 own capacitances not included. Caps to the other channel lines (gate1 to gate4,
@@ -180,7 +185,35 @@ tank_p, vss        2.17         0.05                    0.07
 tank_n, vss        2.44         0.07                    0.10
 =================  ===========  ======================  ======================
 
-The full core extracts to 84 fF between tank_p and tank_n, 60 to 63 fF from each
-to vdd, 23 to 24 fF to tail and 16 to 18 fF to vss. Most of it is the fringe
-between each gate and the contacts of its neighbouring strips. That is far more
-than the 12 fF a side that the schematic carried.
+With the first cut's pairs (120 and 320 um) the full core extracted to 84 fF
+between tank_p and tank_n, 60 to 63 fF from each to vdd, 23 to 24 fF to tail and
+16 to 18 fF to vss, far more than the 12 fF a side that the schematic carried.
+Most of it is the fringe between each gate and the contacts of its neighbouring
+strips, which grows with the gate width, so the pairs were narrowed. At 100 and
+180 um the core extracts to 50 fF between the tank nets, 34 and 36 fF to vdd,
+19 and 20 fF to tail and 10 and 11 fF to vss.
+
+Switch-node labels
+------------------
+
+Each unit's switch nodes carry a met1 label in the top cell with the
+schematic's instance name (``xunit4_0/switch_p`` and so on, in the order the
+script places the units). LVS cannot tell the units of one bit apart, so
+without the labels the extracted netlist names only bit 0's unit, and the bank
+testbench could not probe the others.
+
+Reduced netlist
+---------------
+
+Magic's netlist of the bank holds every switch finger and every resistor bar
+as a device, about 710 devices and 3,500 capacitors, which made a run of the VCO
+five times slower than the schematic. ``layout/reduce_extracted.py`` writes the
+netlist that ``signoff/abelia.toml`` simulates (key ``extracted``). It merges
+the fingers of each transistor into one instance with nf and the summed
+junctions, cuts each chain of resistor bars into three pieces and shares each
+dropped node's capacitance between the two nearest kept nodes by its place
+along the chain, and puts every coupling under 1 fF to ground at both ends.
+Every capacitance of Magic's netlist is kept, and the devices still match the
+schematic. The span bench reads within 3.2 MHz of Magic's own netlist at every
+corner, and the layout configuration keeps simulating Magic's netlist as a
+check on the reduction.

@@ -397,6 +397,16 @@ class UnitGeometry:
         self.pitch_y = snap(max(self.bar_top, self.switch_y + self.finger) + 0.6)
 
 
+def channel(draw, g):
+    """A unit's slice of the channel lines, with the substrate tie under vss."""
+    for index in range(len(LINE_NAMES)):
+        low = line_y(index)
+        draw.box("met2", 0, low, g.pitch_x, low + (0.4 if index == 0 else 0.26))
+    tap_strip(draw, "ptap", 0, 0.1, g.pitch_x, 0.51, abut=True)
+    for x in (0.8, g.pitch_x / 2, g.pitch_x - 0.8):
+        draw.via(1, x - 0.075, 0.225, x + 0.075, 0.375)
+
+
 def ring_unit(layout, name, geometry):
     """A dummy of the outer ring: the unit's two MIMs with both plates on vss, its channel and its tie.
 
@@ -406,12 +416,7 @@ def ring_unit(layout, name, geometry):
     draw = Drawing(layout, name)
     g = geometry
     cx = g.centre
-    for index in range(len(LINE_NAMES)):
-        low = line_y(index)
-        draw.box("met2", 0, low, g.pitch_x, low + (0.4 if index == 0 else 0.26))
-    tap_strip(draw, "ptap", 0, 0.1, g.pitch_x, 0.51, abut=True)
-    for x in (0.8, g.pitch_x / 2, g.pitch_x - 0.8):
-        draw.via(1, x - 0.075, 0.225, x + 0.075, 0.375)
+    channel(draw, g)
     plate_low, plate_high = g.plate
     capm_low = snap(plate_low + 0.2 + (plate_high - plate_low - 0.4 - g.side) / 2)
     for sign in (-1, 1):
@@ -443,13 +448,7 @@ def bank_unit(layout, name, geometry, bit):
     cx = g.centre
     dummy = bit is None
 
-    # Channel lines and the substrate tie under vss
-    for index in range(len(LINE_NAMES)):
-        low = line_y(index)
-        draw.box("met2", 0, low, g.pitch_x, low + (0.4 if index == 0 else 0.26))
-    tap_strip(draw, "ptap", 0, 0.1, g.pitch_x, 0.51, abut=True)
-    for x in (0.8, g.pitch_x / 2, g.pitch_x - 0.8):
-        draw.via(1, x - 0.075, 0.225, x + 0.075, 0.375)
+    channel(draw, g)
 
     def to_line(x, top, index):
         """met1 stub from top down to a channel line, with one via1 on it."""
