@@ -215,7 +215,7 @@ def main():
         ("noise_ratio_poly", ratios["poly"]),
         ("noise_ratio_coil", ratios["coil"]),
     ]
-    print("Leeson estimate from .noise and .ac at the balanced operating point, schematic")
+    print("Leeson estimate from .noise and .ac at the balanced operating point")
     for name, value in lines:
         print(f"{name} = {value:.4f}")
 

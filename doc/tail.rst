@@ -8,7 +8,9 @@ carries 2.0 mA and the reference's noise is cut above about 170 kHz. The
 buffer's sinks take their bias (nbias) from the diode through 2 kOhm, away from
 the filter. Enable steers the output current between the core and a narrow
 path to vdd, so the output device stays saturated whether the macro runs or
-waits. A 3 pF MIM from the tail node to vss shunts the output device's noise at
+waits. The switch to the core is a 200 um nfet_01v8_lvt, which drops about
+10 mV, because at ss_cold the core leaves the tail only about 25 mV of
+saturation margin. A 3 pF MIM from the tail node to vss shunts the output device's noise at
 twice the carrier (see ``phase_noise.rst``).
 
 ==========  =========  ===================================================
@@ -65,11 +67,12 @@ same at every corner.
 Figures
 -------
 
-The figures come from the schematic with estimated wire loads. The bypass
+The figures come from the schematic of abelia_tail, in abelia_vco with the
+drawn core and bank extracted where the settle bench needs them. The bypass
 bench (``benches/bypass.sp``, abelia_tail alone with its pin held at 0.57 V and
 the buffer's sinks on nbias) and the settle bench (``benches/settle.sp``,
-abelia_vco from enable to 1 us) were run with ``signoff sim
-signoff/abelia.toml BENCH --corner CORNER`` at commit a8993c6.
+abelia_vco from enable to 1 us) were run by ``make corners`` on commit 73881a5,
+and at the crossings by ``make crossings`` on commit 2ac24b7.
 
 The time constant is the 1/e time of the gate's return after a 50 fC kick with
 the bypass closed. It includes the diode's 1/gm (about 1.2 kOhm), which no
@@ -78,46 +81,32 @@ diode node across the one-shot's release. The gate error is that offset
 averaged from 150 to 160 ns after enable, and the drift is the frequency at 150
 to 170 ns against 980 to 1000 ns.
 
-=======  =========  ========  ==========  =========  ===============  ===============
-Corner   One-shot   tau (ns)  One-shot /  Injection  Gate error at    Drift to 1 us
-         (ns)                 tau         (mV)       150 ns (mV),     (%), codes 0
-                                                     codes 0 and 31   and 31
-=======  =========  ========  ==========  =========  ===============  ===============
-tt       90.0       7.04      12.8        +0.005     +0.003, +0.057   -0.071, -0.003
-ss_cold  104.0      8.39      12.4        +0.078     +0.037, +0.080   -0.171, -0.004
-ff_hot   74.4       6.77      11.0        -0.136     -0.030, +0.023   -0.020, -0.001
-=======  =========  ========  ==========  =========  ===============  ===============
+================  =========  ========  ==========  =========  ===============  ===============
+Corner            One-shot   tau (ns)  One-shot /  Injection  Gate error at    Drift to 1 us
+                  (ns)                 tau         (mV)       150 ns (mV),     (%), codes 0
+                                                              codes 0 and 31   and 31
+================  =========  ========  ==========  =========  ===============  ===============
+tt                89.8       6.97      12.9        -0.001     +0.009, +0.052   -0.011, -0.002
+ss_cold           103.7      8.32      12.5        +0.072     +0.059, +0.101   -0.037, -0.003
+ff_hot            74.2       6.70      11.1        -0.031     -0.019, +0.004   -0.001, -0.000
+ff_hot, 1.62 V    79.2       7.59      10.4        +0.054     +0.068, +0.101   -0.006, -0.003
+ss_cold, 1.98 V   100.9      6.28      16.1        -0.074     -0.015, +0.025   -0.025, -0.001
+ss_cold_lowrc     62.2       7.28      8.6         +0.110     +0.145, +0.189   +0.001, -0.009
+ff_hot_highrc     125.9      7.74      16.3        -0.036     -0.058, -0.044   -0.023, +0.001
+================  =========  ========  ==========  =========  ===============  ===============
 
 The project's rows hold these at every corner: ``tail_settle`` (gate error at
 most 0.5 mV), ``tail_bypass_release`` (one-shot at most 150 ns),
 ``tail_bypass_tau`` (at most 10 ns) and ``tail_bypass_length`` (one-shot at
-least five time constants).
+least five time constants). The one-shot spans 62 to 126 ns, because the RC
+moves by about -27% to +30% over the R and C corners and temperature, and it
+stays at least 8.6 time constants long.
 
-The one-shot was also run at the crossings. The supply crossings come from
-``signoff sim ... bypass --at vdd=...``. The passive crossings were run once
-outside CI in plain ngspice, with the bypass deck behind the kit's model files
-for the transistor corner and the R and C corner named.
-
-================================  =============  ========  ==============
-Crossing                          One-shot (ns)  tau (ns)  Injection (mV)
-================================  =============  ========  ==============
-ff, 85 C, 1.62 V, low R and C     79.4           7.66      +0.045
-ss, -40 C, 1.98 V, high R and C   101.1          6.35      -0.069
-ss, -40 C, 1.62 V, low R and C    62.2           7.19      +0.094
-ff, 85 C, 1.98 V, high R and C    126.7          7.71      -0.023
-ss, 85 C, 1.62 V, high R and C    122.4          9.63      +0.081
-================================  =============  ========  ==============
-
-The one-shot spans 62 to 127 ns, because the RC moves by -27% to +30% over the
-R and C corners and temperature, and it stays at least 8.6 time constants long.
-
-The frequency drift at code 0 is the bank's, not the tail's. At code 0 every
-unit is off and biased from the bank's off-state tap, which starts from 0 V at
-enable and at tt is still 90 mV short of its final 0.89 V 150 ns later. With
-the tap held by an ideal source (a run outside CI at ss_cold, code 0) the drift
-to 1 us falls from 0.17% to 0.027%. Code 31, with every unit on, drifts under
-0.005%. The settle bench prints the drift beside the gate error, with no row,
-until the tap settles faster.
+The frequency drift at code 0 first came from the bank, not the tail. At code
+0 every unit is off and biased from the bank's off-state tap, which starts from
+0 V at enable and was 90 mV short of its final value 150 ns later, and the
+drift to 1 us at ss_cold was 0.17%. With the tap's divider at 4 kOhm and wider
+pass gates for bits 3 and 4 it is 0.04% or less everywhere (``failures.rst``).
 
 The tail capacitor
 ------------------
@@ -142,38 +131,33 @@ Every bench that reads frequency, amplitude or power does so from 150 ns after
 enable, once the one-shot has released at every corner. Start-up is still
 timed from enable.
 
-===========  ============================================  ==============
-Bench        Read                                          Run time at tt
-===========  ============================================  ==============
-span         40 periods from 150 ns, codes 0 and 31        53 s
-carries      codes stepped in one run a sample             95 s a sample
-noise        150 to 158 ns after enable                    90 s
-power        supply current from 150 to 250 ns             72 s
-clock_input  swing and frequency from 250 ns (unchanged)
-settle       gate at 150 ns, frequency to 1 us             4.7 min
-bypass       abelia_tail alone                             3 s
-===========  ============================================  ==============
+===========  ============================================
+Bench        Read
+===========  ============================================
+span         40 periods from 150 ns, codes 0 and 31
+carries      codes stepped in one run a sample
+noise        150 to 158 ns after enable
+power        supply current from 150 to 250 ns
+clock_input  swing and frequency from 250 ns
+settle       gate at 150 ns, frequency to 1 us
+bypass       abelia_tail alone
+===========  ============================================
 
 The carries bench runs each mismatch sample as one transient. Code 7 is read
 from 150 ns after enable, and the code pins then step to 8, 15, 16, 23 and 24.
-A step that switches bank units off connects their bias lines to the bank's
-off-state tap, which drops by about 0.2 V and takes about 100 ns to recover,
-so codes 8, 16 and 24 are read 100 to 120 ns after their steps. The steps to 15
-and 23 only switch units on and are read after 12 ns. With 12 ns everywhere
-the stepped run read the 7 to 8 and 15 to 16 steps 2.5 and 3.4 MHz too large.
-Against six separate runs, each from enable and read at 150 ns (run once
-outside CI in plain ngspice at tt without mismatch), the stepped run now agrees
-within 0.32 MHz, and is slightly pessimistic where it differs.
+A step that switches bank units off has the bank's off-state tap recharge
+their switch nodes, so codes 8, 16 and 24 are read 40 ns after their steps; the
+steps to 15 and 23 only switch units on and are read after 12 ns. Against six
+separate runs, each from enable and read at 150 ns (run once outside CI at tt
+without mismatch, before the 7 ps maximum step), the stepped run read every
+step within 1.1 MHz.
 
 =========  ===================  =============
 Step       Separate runs (MHz)  Stepped (MHz)
 =========  ===================  =============
-7 to 8     23.26                23.33
-15 to 16   19.20                19.13
-23 to 24   16.24                15.93
+7 to 8     25.6                 26.7
+15 to 16   20.3                 20.9
+23 to 24   16.9                 16.8
 =========  ===================  =============
 
-The stepped sample is 620 ns of simulated time against 1068 ns for six
-separate runs (90 s against 147 s at tt). A faster off-state tap in the bank
-would let every code be read about 12 ns after its step, about 330 ns a
-sample.
+The stepped sample is 430 ns of simulated time.
