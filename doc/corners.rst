@@ -145,4 +145,18 @@ product's 64-cycle window is run at tt by the selfcal bench.
 Mismatch
 --------
 
-The carries bench runs 30 fixed-seed samples in CI. ``make mc`` runs 200.
+The carries bench runs 30 fixed-seed samples in CI. ``make mc`` runs 200 at
+tt, each a single transient with the codes stepped (commit 2ac24b7, 45 minutes
+on 8 cores). No sample falls short: the smallest step is 16.33 MHz (sample 143,
+at the 23 to 24 carry), and the three carries' steps spread as below.
+
+=========  ==============  =======
+Carry      Range (MHz)     Sigma
+=========  ==============  =======
+7 to 8     25.92 to 26.59  0.12
+15 to 16   20.19 to 20.87  0.11
+23 to 24   16.33 to 16.75  0.07
+=========  ==============  =======
+
+Each step moves by less than 0.7 MHz over the 200 samples, against a smallest
+step of 16.3 MHz, so the carries keep their order with a wide margin.

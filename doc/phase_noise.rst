@@ -4,8 +4,8 @@ Phase noise
 The phase noise of abelia-tank at 1 MHz offset is an estimate. ngspice has no
 periodic steady-state or periodic noise analysis, and its devices make no noise
 in a transient, so we cannot simulate the noise of the running oscillator. We
-use Leeson's equation instead and take every term in it from simulation of the
-schematic: frequency and amplitude from a transient of the whole analog top,
+use Leeson's equation instead and take every term in it from simulation, with
+the drawn core and bank extracted: frequency and amplitude from a transient of the whole analog top,
 the tank's loss and Q from ``.ac``, and the noise factor from ``.noise`` at the
 balanced operating point plus a term for the tail device, which ``.noise``
 cannot see there.
@@ -176,62 +176,62 @@ only the share from the sense source.
 Results
 -------
 
-The figures come from the noise bench on the schematic of all seven leaf
-cells, run with ``signoff sim signoff/abelia.toml noise --corner CORNER`` (and
-``--at vdd=1.62`` at ff_hot) at commit a8993c6. Code 0, the highest in
-frequency and the lowest in Q, is the worst at every corner.
+The figures come from the noise bench with the drawn core and bank extracted
+(capacitance only) and the other blocks as schematics. The three corners were
+run by ``make corners`` on commit 73881a5 and ff_hot at 1.62 V by ``signoff sim
+signoff/abelia.toml noise --corner ff_hot --at vdd=1.62`` on commit c670d9f,
+with the same circuit. Code 0, the highest in frequency and the lowest in Q, is
+the worst at every corner.
 
 =============  ====  =======  =====  ====  =====  ======  ======  =====  ==========
 Corner         Code  f0 GHz   V      Q     Rp     F_core  F_tail  F      L dBc/Hz
 =============  ====  =======  =====  ====  =====  ======  ======  =====  ==========
-tt             0     2.7875   1.247  5.40  390.1  7.48    0.74    8.23   -116.43
-tt             16    2.4159   1.163  5.64  341.0  6.66    0.80    7.46   -118.45
-tt             31    2.1708   1.097  5.75  307.6  6.10    0.84    6.94   -119.81
-ss_cold        0     2.8338   1.444  6.15  455.7  9.00    0.72    9.72   -118.38
-ss_cold        16    2.3966   1.352  6.53  391.2  7.86    0.79    8.65   -120.96
-ss_cold        31    2.1234   1.283  6.74  350.6  7.14    0.84    7.98   -122.70
-ff_hot         0     2.7235   1.046  4.52  322.7  5.83    0.63    6.47   -114.66
-ff_hot         16    2.4135   0.972  4.70  288.9  5.32    0.67    6.00   -116.22
-ff_hot         31    2.1996   0.911  4.79  264.5  4.96    0.70    5.66   -117.33
-ff_hot 1.62 V  0     2.7266   1.016  4.62  329.7  5.77    0.59    6.36   -114.56
-ff_hot 1.62 V  16    2.4177   0.941  4.77  293.4  5.24    0.62    5.86   -116.08
-ff_hot 1.62 V  31    2.2038   0.879  4.84  267.8  4.87    0.65    5.52   -117.06
+tt             0     2.7037   1.287  5.95  397.4  7.11    0.60    7.71   -118.00
+tt             16    2.3009   1.177  6.09  339.4  6.21    0.65    6.86   -120.02
+tt             31    2.0488   1.089  6.11  301.4  5.62    0.68    6.30   -121.28
+ss_cold        0     2.7016   1.474  6.93  463.5  8.34    0.49    8.83   -120.35
+ss_cold        16    2.2462   1.360  7.18  389.8  7.15    0.53    7.68   -122.92
+ss_cold        31    1.9760   1.272  7.29  344.6  6.43    0.56    6.99   -124.53
+ff_hot         0     2.6951   1.098  5.06  340.1  5.76    0.52    6.29   -116.03
+ff_hot         16    2.3449   0.996  5.15  296.7  5.15    0.56    5.71   -117.58
+ff_hot         31    2.1139   0.913  5.17  266.6  4.72    0.58    5.30   -118.53
+ff_hot 1.62 V  0     2.6938   1.063  5.17  347.0  5.70    0.48    6.18   -115.93
+ff_hot 1.62 V  16    2.3459   0.961  5.23  300.8  5.06    0.51    5.57   -117.43
+ff_hot 1.62 V  31    2.1156   0.877  5.23  269.4  4.64    0.53    5.16   -118.34
 =============  ====  =======  =====  ====  =====  ======  ======  =====  ==========
 
 The same bench without the tail capacitor ran on a copy of the tree with the
-capacitor's line removed (``make noise-without-tail-capacitor``, at the same
-commit, also on the schematic). The table compares the worst code, code 0.
-F_tail held is the tail term with the whole short-circuit current counted, as
-the first cut's testbench counted it.
+capacitor's line removed (``make noise-without-tail-capacitor`` on commit
+c670d9f). The table compares the worst code, code 0. F_tail held is the tail
+term with the whole short-circuit current counted, as the first cut's testbench
+counted it. The first cut's column is from its schematic, for reference.
 
 =============  =======  ==========  =======  ======  ======  ========  =========
 Corner         Tail     tail_share  F_tail   F_tail  F       L         First cut
                cap                  held                     dBc/Hz    L dBc/Hz
 =============  =======  ==========  =======  ======  ======  ========  =========
-tt             with     0.295       8.53     0.74    8.23    -116.43
-tt             without  0.808       9.64     6.30    13.75   -114.46   -113.98
-ss_cold        with     0.279       9.27     0.72    9.72    -118.38
-ss_cold        without  0.728       10.23    5.42    14.39   -117.13   -115.92
-ff_hot         with     0.308       6.71     0.63    6.47    -114.66
-ff_hot         without  0.823       7.68     5.20    11.01   -112.40   -112.25
-ff_hot 1.62 V  with     0.298       6.62     0.59    6.36    -114.56
-ff_hot 1.62 V  without  0.806       7.49     4.87    10.61   -112.36   -112.1
+tt             with     0.280       7.65     0.60    7.71    -118.00
+tt             without  0.761       8.15     4.72    11.83   -116.34   -113.98
+ss_cold        with     0.251       7.80     0.49    8.83    -120.35
+ss_cold        without  0.614       8.14     3.07    11.40   -119.54   -115.92
+ff_hot         with     0.289       6.29     0.52    6.29    -116.03
+ff_hot         without  0.774       6.76     4.06    9.81    -114.15   -112.25
+ff_hot 1.62 V  with     0.279       6.18     0.48    6.18    -115.93
+ff_hot 1.62 V  without  0.756       6.59     3.77    9.46    -114.12   -112.1
 =============  =======  ==========  =======  ======  ======  ========  =========
 
-Without the capacitor the held tail term is where the first cut put its
-F_tail (9.51 at tt and 7.4 at ff_hot with 1.62 V) and ``gamma_tail`` is the
-same (1.92 at tt), so the new fixture reads the same short-circuit noise. It
-does not return the first cut's F_tail itself, because the share that reaches
-the pairs is 0.73 to 0.82 even without the capacitor, and the first cut counted
-all of it. The rest of the difference from the first cut's L (0.5 dB at tt) is
-the tail current, which the first cut read 30 to 38 ns after enable, with the
-filtered gate still kicked about 6 mV high.
+The tail capacitor takes the tail term from 3 to 5 down to about 0.5, and the
+estimate gains 0.8 to 1.9 dB. The specification's row holds with at least
+7.9 dB of margin (ff_hot at 1.62 V), and the stretch row is met at tt with
+-118.00 dBc/Hz.
 
-With the capacitor the tail term falls to 0.6 to 0.8 and F to 6.4 to 9.7. The
-specification's row holds with at least 6.6 dB of margin (ff_hot at 1.62 V),
-and the stretch row is met at tt with -116.43 dBc/Hz. ``gamma_tail`` is 1.75
-to 1.94 at every corner, where the textbook gamma would give 2/3, and
-``pmos_share`` is 0.44 to 0.48 with the capacitor and 0.52 to 0.58 without.
+The new fixture was first checked against the first cut's schematic (commit
+a8993c6, pmos pair 320 um): without the capacitor its held tail term was 9.64
+at tt and 7.49 at ff_hot with 1.62 V, where the first cut put its F_tail (9.51
+and 7.4), and ``gamma_tail`` was the same (1.92 at tt), so the fixture reads the
+same short-circuit noise. It does not return the first cut's F_tail itself,
+because the share that reaches the pairs is 0.6 to 0.8 even without the
+capacitor, and the first cut counted all of it.
 
 What the estimate leaves out
 ----------------------------
@@ -252,5 +252,5 @@ What the estimate leaves out
 * Rp is a small-signal figure at the balanced point. When F is large the
   estimate hardly depends on it, because F, 1/Psig and 1/Q^2 scale as Rp, Rp and
   1/Rp^2.
-* Only the schematic has been simulated. The extracted core and bank, and
-  mismatch, have not been run through this testbench.
+* The core and bank are extracted with capacitance only, so their wiring
+  resistance is not in Q. Mismatch has not been run through this testbench.
