@@ -17,7 +17,7 @@ save v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(error)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9)
 + v(xtank.xvco.tank_p) v(xtank.xvco.tank_n)
 set xtrtol=7
-tran 1n 1.3u 0 7p
+tran 10p 1.3u 0 7p
 .endc
 .include benches/tank_measure.spice
 .end
