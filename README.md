@@ -64,7 +64,8 @@ c670d9f on 2026-12-25 (`signoff run signoff/abelia.toml` and
 `signoff run signoff/abelia_layout.toml`), except the search bench at ff_hot,
 which stopped there on a time step too small (see `doc/failures.rst`) and
 whose figures come from `signoff sim signoff/abelia.toml search --corner
-ff_hot` on the deck as mended. In every bench of the macro's
+ff_hot` on the deck as mended; CI's run of commit aea13d1, with that deck,
+passed. In every bench of the macro's
 configuration the drawn core and bank are simulated extracted (capacitance
 only, from the netlist that `layout/reduce_extracted.py` makes of Magic's) and
 the coil, tail, buffer, clock input and divider as schematics; signoff's own
@@ -124,7 +125,8 @@ core is 1,186 um2 and the bank 24,207 um2, and Magic extracts 240 fF and
 The crossings, the supply ramps and the 200-sample mismatch run are outside CI
 and are recorded in `doc/corners.rst`.
 
-CI took 51 minutes on 8 cores. selfcal, the whole circuit from reset with
+CI took 51 minutes on 8 cores for commit c670d9f, and 52 minutes (3,127 s)
+for commit aea13d1. In the first of these runs selfcal, the whole circuit from reset with
 the 64-cycle window (11 us), took 40 minutes of one core, and started
 about 10 minutes into the run, once the benches of the rows ahead of it were
 under way. The layout configuration ran beside it and took 10 minutes.
