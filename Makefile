@@ -5,7 +5,7 @@ F ?= 2.44e9
 
 COSIM := build/cosim/abelia_cal_cosim.so
 
-.PHONY: all coil coil-check cosim typical corners mc crossings ramps layout pictures extract noise-without-tail-capacitor test clean
+.PHONY: all coil coil-check cosim typical corners mc crossings ramps layout pictures extract noise-without-tail-capacitor flow test clean
 
 all: coil-check cosim
 
@@ -101,6 +101,11 @@ noise-without-tail-capacitor: extract
 	cd $(WITHOUT_CAPACITOR)/tree && signoff sim signoff/abelia.toml noise --corner ff_hot --at vdd=1.62 \
 	  --out build/signoff/ff_hot_1v62 > ../ff_hot_1v62.log 2>&1
 	grep -h "pn_1mhz_dbc\|f_tail" $(WITHOUT_CAPACITOR)/*.log
+
+# calibration logic through the stock OpenROAD flow, timed at the slow and fast corners; figures on
+# stdout, run folder build/flow
+flow:
+	$(PYTHON) flow/flow.py
 
 # The drawn blocks' configuration runs beside the macro's, whose selfcal run is the longest.
 test: all extract

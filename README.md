@@ -52,9 +52,10 @@ then draws leakage only.
 | `layout/` | `draw_core.py`, which draws abelia_core and abelia_bank, and `reduce_extracted.py`, which shrinks their extracted netlists for simulation |
 | `rtl/` | `abelia_cal.sv`, the search and the edge counter |
 | `sim/` | the d_cosim wrapper that runs the logic inside ngspice through Verilator |
+| `flow/` | the OpenROAD flow of the calibration logic, its constraints, and the script that times it at the slow and fast corners (see `doc/flow.rst`) |
 | `benches/` | ngspice decks and their post-processing scripts; `crossings.toml` holds the corners of the runs outside CI |
 | `signoff/` | the sign-off configurations, `abelia.toml` for the macro and `abelia_layout.toml` for the drawn core and bank, and the list of open items (`signoff/pending`) |
-| `doc/` | coil, layout, tail mirror, phase noise, corners and crossings, design review, design failures |
+| `doc/` | coil, layout, tail mirror, phase noise, corners and crossings, design review, design failures, the logic's flow |
 | `tests/` | pytest tests of the coil model and of every measurement script; `tests/faults/` holds the planted faults |
 
 ## Results
@@ -95,7 +96,9 @@ tail filter's bypass has released. Rows marked pending are open in
 | model_agreement | <= 0.5 % | | | | pending, needs the model |
 | clock_input_stability, phase margin | >= 60 deg | 87.7 | 78.4 | 93.2 | met |
 | clock_input_startup, settling after enable | <= 125 ns | 18.1 | 29.4 | 17.0 | met |
-| logic_bench, logic_reset, flow_* | | | | | pending, not built yet |
+| logic_bench, logic_reset | | | | | pending, not built yet |
+| flow_routing, violations after detailed routing (`signoff sim signoff/abelia.toml flow`, see `doc/flow.rst`) | 0 | 0 | | | met |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, worst slack with a 5% derate at the flow's slow and fast Liberty (same run) | >= 0 ns | 1.0781, 0.5246, 3.8110, 0.1399 | | | met |
 
 The project adds rows of its own:
 
@@ -145,11 +148,14 @@ make mc          # the carries bench with 200 mismatch samples
 make crossings   # each block's shortest bench at the specification's crossings
 make ramps       # the whole circuit from a supply ramp at ss_cold and ff_hot
 make noise-without-tail-capacitor   # the noise bench without the tail capacitor
+make flow        # the calibration logic through the OpenROAD flow, figures on stdout
 ```
 
 `make test` is what CI runs (`.ci/run`, which also installs numpy, pytest and
 klayout from PyPI). The project needs these tools on the PATH: ngspice 45 with
-XSPICE, Verilator, KLayout, Magic, Netgen and `signoff`, the sign-off command.
+XSPICE, Verilator, KLayout, Magic, Netgen, Yosys with `read_slang`, OpenROAD
+with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) and
+`signoff`, the sign-off command.
 The last line of `signoff run` is the verdict, and only SIGNOFF PASS means
 signed off. SIGNOFF OPEN means that every failing item is listed in
 `signoff/pending` with its reason, so the macro is not signed off yet.
