@@ -1,12 +1,4 @@
-"""abelia_cal through the stock OpenROAD flow on sky130hd, then each corner timed on its own.
-
-    python3 flow/flow.py [--out build/flow]
-
-Runs make -f $FLOW_HOME/Makefile with flow/config.mk (WORK_HOME and every output under --out),
-then OpenROAD on 6_final.odb with the flow's SPEF and flow/abelia_cal.sdc, loading one Liberty at
-a time: slow and fast for the slacks, typical for the power. Prints the figures as "name = number"
-on stdout; logs go under --out. Exits non-zero when a step fails or a figure can't be read.
-"""
+"""abelia_cal through the stock OpenROAD flow on sky130hd, then each corner timed on its own."""
 
 import argparse
 import os

@@ -1,8 +1,8 @@
 // Real-number model of abelia_vco for the search and the logic bench.
 // For a code we find the frequency where the tank's differential susceptance is zero: the coil's
-// lumped two-port at the corner's temperature, plus C0 and the bank's per-bit steps. The
-// amplitude follows from the core's fundamental current over the tank's loss conductance, and the
-// core's odd harmonics pull the frequency down by the Groszkowski term. div_out toggles every
+// lumped two-port at the corner's temperature, plus the rest of the tank at code 0 and the
+// bank's per-bit steps. The swing is where the tank's total conductance is zero, and the core's
+// third harmonic pulls the frequency down (the Groszkowski shift). div_out toggles every
 // 8 periods while enable is high.
 `timescale 1ps/1fs
 
@@ -13,7 +13,9 @@ module abelia_vco_model #(
   input  logic [4:0] code,
   output logic       div_out,
   output real        freq_hz,
-  output real        amplitude_v
+  output real        amplitude_v,
+  output real        freq_no_harmonic_hz,
+  output real        freq_no_coil_loss_hz
 );
 
   localparam real PI = 3.14159265358979;
@@ -22,11 +24,12 @@ module abelia_vco_model #(
   // fitted parameters, differential, SI units
   real temp_c;
   real ls, rs_nom, rs_tc1, cs, cox, csi, rsi;
-  real c0, g0;
+  real c0, c1, c2, g0, g1, g2;
   real dc[5];
   real dg[5];
-  real core_i1, core_ih2, core_a_ref, core_dc_da;
-  real route_c;
+  real a_ref;
+  real kr0, kr1, kr2, ki0, ki1, ki2;
+  real c3_0, c3_1, c3_2, g3_0, g3_1, g3_2;
   logic params_read = 1'b0;
 
   // parameter file: "name value" a line, # starts a comment line
@@ -54,7 +57,11 @@ module abelia_vco_model #(
         "csi":        csi = value;
         "rsi":        rsi = value;
         "c0":         c0 = value;
+        "c1":         c1 = value;
+        "c2":         c2 = value;
         "g0":         g0 = value;
+        "g1":         g1 = value;
+        "g2":         g2 = value;
         "dc0":        dc[0] = value;
         "dc1":        dc[1] = value;
         "dc2":        dc[2] = value;
@@ -65,16 +72,24 @@ module abelia_vco_model #(
         "dg2":        dg[2] = value;
         "dg3":        dg[3] = value;
         "dg4":        dg[4] = value;
-        "core_i1":    core_i1 = value;
-        "core_ih2":   core_ih2 = value;
-        "core_a_ref": core_a_ref = value;
-        "core_dc_da": core_dc_da = value;
-        "route_c":    route_c = value;
+        "a_ref":      a_ref = value;
+        "kr0":        kr0 = value;
+        "kr1":        kr1 = value;
+        "kr2":        kr2 = value;
+        "ki0":        ki0 = value;
+        "ki1":        ki1 = value;
+        "ki2":        ki2 = value;
+        "c3_0":       c3_0 = value;
+        "c3_1":       c3_1 = value;
+        "c3_2":       c3_2 = value;
+        "g3_0":       g3_0 = value;
+        "g3_1":       g3_1 = value;
+        "g3_2":       g3_2 = value;
         default: $fatal(1, "abelia_vco_model: unknown parameter %0s in %s", name, PARAMS);
       endcase
     end
     $fclose(fd);
-    if (seen != 25) $fatal(1, "abelia_vco_model: %s holds %0d of 25 parameters", PARAMS, seen);
+    if (seen != 37) $fatal(1, "abelia_vco_model: %s holds %0d of 37 parameters", PARAMS, seen);
     params_read = 1'b1;
   end
 
@@ -99,8 +114,7 @@ module abelia_vco_model #(
     return rs / (rs * rs + (omega * ls) ** 2) + 0.5 * zr / (zr * zr + zi * zi);
   endfunction
 
-  function automatic real coil_susceptance(input real omega);
-    real rs = coil_rs();
+  function automatic real coil_susceptance(input real omega, input real rs);
     real zr = shunt_zr(omega);
     real zi = shunt_zi(omega);
     return -omega * ls / (rs * rs + (omega * ls) ** 2) + omega * cs - 0.5 * zi / (zr * zr + zi * zi);
@@ -118,41 +132,98 @@ module abelia_vco_model #(
     return total;
   endfunction
 
-  // zero of the total susceptance, by bisection on a band that holds exactly one
-  function automatic real resonance(input real capacitance);
+  // coil-less tank against swing, quadratic about the reference swing
+  function automatic real tank_capacitance(input real a, input logic [4:0] c);
+    return c0 + c1 * (a - a_ref) + c2 * (a - a_ref) ** 2 + bank_capacitance(c);
+  endfunction
+
+  function automatic real tank_conductance(input real a, input logic [4:0] c);
+    return g0 + g1 * (a - a_ref) + g2 * (a - a_ref) ** 2 + bank_conductance(c);
+  endfunction
+
+  function automatic real quadratic(input real a, input real k0, input real k1, input real k2);
+    return k0 + k1 * (a - a_ref) + k2 * (a - a_ref) ** 2;
+  endfunction
+
+  // whole tank at the third harmonic: the coil, the clipping core's own admittance and the bank
+  function automatic real third_conductance(input real omega, input real a);
+    return coil_conductance(3.0 * omega) + quadratic(a, g3_0, g3_1, g3_2);
+  endfunction
+
+  function automatic real third_susceptance(input real omega, input real a, input logic [4:0] c);
+    return coil_susceptance(3.0 * omega, coil_rs())
+           + 3.0 * omega * (quadratic(a, c3_0, c3_1, c3_2) + bank_capacitance(c));
+  endfunction
+
+  // Groszkowski: the core's third-harmonic current sets V3 = -I3 / Y3 across the tank, and V3
+  // mixing back into the core adds K / Y3 to the fundamental's admittance
+  function automatic real harmonic_admittance(input real omega, input real a, input logic [4:0] c,
+                                              input bit imaginary);
+    real kr, ki, yr, yi, magnitude;
+    kr = quadratic(a, kr0, kr1, kr2);
+    ki = quadratic(a, ki0, ki1, ki2);
+    yr = third_conductance(omega, a);
+    yi = third_susceptance(omega, a, c);
+    magnitude = yr * yr + yi * yi;
+    return imaginary ? (ki * yr - kr * yi) / magnitude : (kr * yr + ki * yi) / magnitude;
+  endfunction
+
+  function automatic real harmonic_capacitance(input real omega, input real a, input logic [4:0] c);
+    return harmonic_admittance(omega, a, c, 1'b1) / omega;
+  endfunction
+
+  function automatic real harmonic_conductance(input real omega, input real a, input logic [4:0] c);
+    return harmonic_admittance(omega, a, c, 1'b0);
+  endfunction
+
+  // zero of the total susceptance at swing a, by bisection on a band that holds exactly one
+  function automatic real resonance(input real a, input logic [4:0] c, input real rs, input real harmonic);
     real lo = 1.0e9;
     real hi = 4.0e9;
-    real mid;
+    real mid, omega;
     for (int i = 0; i < 60; i++) begin
       mid = 0.5 * (lo + hi);
-      if (coil_susceptance(2.0 * PI * mid) + 2.0 * PI * mid * capacitance > 0.0) hi = mid;
-      else lo = mid;
+      omega = 2.0 * PI * mid;
+      if (coil_susceptance(omega, rs)
+          + omega * (tank_capacitance(a, c) + harmonic * harmonic_capacitance(omega, a, c)) > 0.0)
+        hi = mid;
+      else
+        lo = mid;
     end
     return 0.5 * (lo + hi);
   endfunction
 
-  // swing: the core's fundamental current over the tank's loss conductance
+  // swing where the tank's total conductance is zero at frequency f
   function automatic real swing(input real f, input logic [4:0] c);
-    return core_i1 / (coil_conductance(2.0 * PI * f) + g0 + bank_conductance(c));
+    real lo = 0.2;
+    real hi = 2.4;
+    real mid, omega;
+    omega = 2.0 * PI * f;
+    for (int i = 0; i < 50; i++) begin
+      mid = 0.5 * (lo + hi);
+      if (coil_conductance(omega) + tank_conductance(mid, c) + harmonic_conductance(omega, mid, c) > 0.0)
+        hi = mid;
+      else
+        lo = mid;
+    end
+    return 0.5 * (lo + hi);
   endfunction
 
   // frequency and swing at a code
-  // The core's capacitance moves with the swing and the swing with the tank's loss, so we
-  // iterate a few times from the reference swing.
-  real f_tank, omega;
-
+  // The capacitance moves with the swing and the swing with the coil's loss at the frequency,
+  // so we iterate from the reference swing.
   always @(code or params_read) begin
     if (params_read) begin
-      amplitude_v = core_a_ref;
-      for (int i = 0; i < 6; i++) begin
-        f_tank = resonance(c0 + route_c + bank_capacitance(code)
-                           + core_dc_da * (amplitude_v - core_a_ref));
-        amplitude_v = swing(f_tank, code);
+      amplitude_v = a_ref;
+      for (int i = 0; i < 8; i++) begin
+        freq_hz = resonance(amplitude_v, code, coil_rs(), 1.0);
+        amplitude_v = swing(freq_hz, code);
       end
+      freq_hz = resonance(amplitude_v, code, coil_rs(), 1.0);
 
-      // Groszkowski: df/f = -sum n^2/(n^2-1) In^2 (omega L)^2 / (2 A^2)
-      omega = 2.0 * PI * f_tank;
-      freq_hz = f_tank * (1.0 - core_ih2 * (omega * ls) ** 2 / (2.0 * amplitude_v ** 2));
+      // the same swing with one term taken out, to trace a miss
+      freq_no_harmonic_hz = resonance(amplitude_v, code, coil_rs(), 0.0);
+      freq_no_coil_loss_hz = resonance(amplitude_v, code, 0.0, 1.0);
     end
   end
 
