@@ -5,7 +5,7 @@ F ?= 2.44e9
 
 COSIM := build/cosim/abelia_cal_cosim.so
 
-.PHONY: all coil coil-check cosim typical corners mc crossings ramps layout pictures extract noise-without-tail-capacitor flow test clean
+.PHONY: all coil coil-check cosim typical corners mc crossings ramps layout pictures extract model datasheet noise-without-tail-capacitor flow test clean
 
 all: coil-check cosim
 
@@ -32,7 +32,7 @@ typical: cosim
 
 # every bench at the three corners, nominal devices, one run folder each; figures in build/corners/*.log
 JOBS ?= $(shell nproc)
-CORNER_BENCHES := selfcal search settle carries clock_input noise power span startup divider bank bypass coil
+CORNER_BENCHES := selfcal search model calibrate settle carries clock_input noise power span startup divider bank bypass coil
 corners: cosim extract
 	rm -rf build/corners
 	mkdir -p build/corners
@@ -82,6 +82,20 @@ extract: layout
 	signoff extract signoff/abelia_layout.toml
 	for cell in abelia_core abelia_bank; do \
 	  $(PYTHON) layout/reduce_extracted.py build/extracted/$$cell.spice build/extracted/$$cell.reduced.spice || exit 1; \
+	done
+
+# the model's fit and its agreement with the transistors at the three corners; each corner's
+# fitted parameters become the logic bench's table in tests/cases
+model: cosim extract
+	rm -rf build/model
+	mkdir -p build/model
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/abelia.toml model --corner $$corner --samples 0 --out build/model/$$corner \
+	    > build/model/$$corner.log 2>&1 & \
+	done; wait
+	grep -h "^model " build/model/*.log
+	for corner in tt ss_cold ff_hot; do \
+	  cp build/model/$$corner/spec/model/$$corner/model.params tests/cases/model_$$corner.params || exit 1; \
 	done
 
 # noise bench on a copy of the tree without the tail capacitor, at every corner and at ff_hot

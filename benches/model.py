@@ -117,6 +117,15 @@ def model_table(params_path, folder):
     return table
 
 
+def bank_weight_error(params):
+    """Largest departure of a fitted bit step from its binary share of the whole bank, in %."""
+    steps = [params[f"dc{k}"] for k in range(5)]
+    unit = sum(steps) / 31
+    if not unit > 0:
+        raise model_fit.FitError("the fitted bank steps do not add up to a capacitance")
+    return 100.0 * max(abs(step / (2 ** k * unit) - 1) for k, step in enumerate(steps))
+
+
 def main():
     try:
         directory, header, netlist, temp = model_fit.corner_files()
@@ -144,6 +153,9 @@ def main():
         print(f"coil_loss_term_code{code}_pct = {100.0 * (row['f'] - row['f_no_coil_loss']) / f_transistor:.4f}")
         print(f"groszkowski_term_code{code}_pct = {100.0 * (row['f'] - row['f_no_harmonic']) / f_transistor:.4f}")
     print(f"error_max_pct = {max(errors):.4f}")
+    for k in range(5):
+        print(f"bank_step_bit{k}_ff = {params[f'dc{k}'] * 1e15:.3f}")
+    print(f"bank_weight_error_pct = {bank_weight_error(params):.3f}")
     return 0
 
 

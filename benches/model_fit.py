@@ -53,12 +53,12 @@ def run_ngspice(directory, name, deck):
     """Runs one deck in its own folder, returns the log; any ngspice error is fatal."""
     folder = Path(directory) / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     (folder / "run.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
+    if result.returncode != 0 or re.search(r"^\s*error\s*:|timestep too small", log, re.IGNORECASE | re.MULTILINE):
         raise FitError(f"ngspice failed in {folder}")
     return folder, log
 

@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import model_fit  # noqa: E402
+import model  # noqa: E402
 import search_bench  # noqa: E402
 
 F = 2.4e9
@@ -132,3 +133,58 @@ def test_count_error_takes_the_worst_window_in_either_order():
     errors = search_bench.count_errors(records, table, 2)
     assert errors == pytest.approx([0.53125, 1.375])
     assert max(search_bench.count_errors(records[::-1], table, 2)) == pytest.approx(1.375)
+
+
+# bank weights
+def test_binary_bank_has_no_weight_error():
+    params = {f"dc{k}": 23e-15 * 2 ** k for k in range(5)}
+    assert model.bank_weight_error(params) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_bit_four_one_unit_short_reads_about_three_percent():
+    params = {f"dc{k}": 23e-15 * 2 ** k for k in range(5)}
+    params["dc4"] = 23e-15 * 15
+    # 30 units in all: bit 0 reads 31/30 of its share
+    assert model.bank_weight_error(params) == pytest.approx(100 / 30, rel=1e-6)
+
+
+def test_bank_weights_that_do_not_add_up_fail():
+    with pytest.raises(model_fit.FitError):
+        model.bank_weight_error({f"dc{k}": -1e-15 for k in range(5)})
+
+
+# transistor printout
+LOG = """transistor code 0
+f_hz = 2.7037622852e+09
+Fourier analysis for swing:
+Harmonic Frequency       Magnitude       Phase           Norm. Mag       Norm. Phase
+-------- ---------       ---------       -----           ---------       -----------
+ 0       0               4.450031837e-05 0               0               0
+ 1       2703760000      1.287112648     92.94192879     1               0
+ 3       8111280000      0.08260704098   -132.622349     0.06418011747   -225.564278
+transistor code 31
+f_hz = 2.0487e+09
+ 1       2048700000      1.0886     10.0     1               0
+"""
+
+
+def test_transistor_printout_is_read_per_code():
+    result = model.parse_transistor(LOG, (0, 31))
+    assert result[0] == pytest.approx((2.7037622852e9, 1.287112648))
+    assert result[31] == pytest.approx((2.0487e9, 1.0886))
+
+
+def test_transistor_printout_missing_a_code_or_a_figure_fails():
+    with pytest.raises(model_fit.FitError):
+        model.parse_transistor(LOG, (0, 16, 31))
+    with pytest.raises(model_fit.FitError):
+        model.parse_transistor(LOG.replace("f_hz = 2.0487e+09", "f_hz = nan?"), (0, 31))
+
+
+# ngspice runs
+def test_ngspice_error_is_fatal_and_a_node_named_error_is_not(tmp_path):
+    good = "node named error\nv1 error 0 1\nr1 error 0 1k\n.control\nop\nprint v(error)\n.endc\n.end\n"
+    model_fit.run_ngspice(tmp_path, "good", good)
+    bad = "missing include\n.include nowhere.spice\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(model_fit.FitError):
+        model_fit.run_ngspice(tmp_path, "bad", bad)
