@@ -98,6 +98,16 @@ model: cosim extract
 	  cp build/model/$$corner/spec/model/$$corner/model.params tests/cases/model_$$corner.params || exit 1; \
 	done
 
+# datasheet curves: the model bench at the three corners, noise at tt and start-up at ss_cold
+DATASHEET_RUNS := model:tt model:ss_cold model:ff_hot noise:tt startup:ss_cold
+datasheet: cosim extract
+	rm -rf build/datasheet
+	mkdir -p build/datasheet
+	for run in $(DATASHEET_RUNS); do echo $$run | tr : ' '; done | \
+	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim signoff/abelia.toml $$0 --corner $$1 --samples 0 \
+	    --out build/datasheet/$$0-$$1 > build/datasheet/$$0-$$1.log 2>&1; echo "$$0 $$1: exit $$?"'
+	$(PYTHON) doc/plots.py --out doc --spec $(foreach run,$(DATASHEET_RUNS),build/datasheet/$(subst :,-,$(run))/spec)
+
 # noise bench on a copy of the tree without the tail capacitor, at every corner and at ff_hot
 # with 1.62 V; the figures are in build/without_tail_capacitor/*.log
 WITHOUT_CAPACITOR := build/without_tail_capacitor

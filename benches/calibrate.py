@@ -25,8 +25,8 @@ def model_search(params_path, folder, window=WINDOW, ratio=RATIO):
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "sim/abelia_cal_model_search.sv"),
                     str(ROOT / "rtl/abelia_cal.sv"), str(ROOT / "model/abelia_vco_model.sv")],
                    check=True, capture_output=True, text=True)
-    result = subprocess.run(["vvp", "-n", str(binary), f"+params={Path(params_path).resolve()}",
-                             f"+window={window}", f"+ratio={ratio}"], capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(binary.resolve()), f"+params={Path(params_path).resolve()}",
+                             f"+window={window}", f"+ratio={ratio}"], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / "search.log").write_text(output)
     if result.returncode != 0 or "FATAL" in output:

@@ -22,10 +22,33 @@ class RecordError(RuntimeError):
     pass
 
 
+class Records:
+    """Run folders of signoff, searched in order for a bench's record."""
+
+    def __init__(self, folders):
+        self.folders = [Path(folder) for folder in folders]
+
+    def __truediv__(self, name):
+        return Located(self.folders, Path(name))
+
+
+class Located:
+    def __init__(self, folders, relative):
+        self.folders, self.relative = folders, relative
+
+    def __truediv__(self, name):
+        return Located(self.folders, self.relative / name)
+
+    def path(self):
+        for folder in self.folders:
+            if (folder / self.relative).is_file():
+                return folder / self.relative
+        raise RecordError(f"no {self.relative} in {', '.join(map(str, self.folders))}")
+
+
 def figures(path):
     """Every "name = number" line of a log."""
-    if not Path(path).is_file():
-        raise RecordError(f"missing {path}")
+    path = path.path()
     values = {}
     for name, number in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", Path(path).read_text(), re.MULTILINE):
         values[name] = float(number)
@@ -92,9 +115,7 @@ def phase_noise(spec, out, corner="tt", temperature_c=27.0):
 def startup(spec, out, corner="ss_cold", enable_ns=5.0):
     fig, axis = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for code in (0, 31):
-        path = spec / "startup" / corner / f"startup_code{code}.txt"
-        if not path.is_file():
-            raise RecordError(f"missing {path}")
+        path = (spec / "startup" / corner / f"startup_code{code}.txt").path()
         data = np.loadtxt(path)
         if data.ndim != 2 or data.shape[1] < 2:
             raise RecordError(f"{path}: no time and swing columns")
@@ -114,10 +135,11 @@ def startup(spec, out, corner="ss_cold", enable_ns=5.0):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--spec", default="build/signoff/abelia/spec", help="signoff's spec folder")
+    parser.add_argument("--spec", nargs="+", default=["build/signoff/abelia/spec"],
+                        help="signoff's spec folders, searched in order")
     parser.add_argument("--out", default="doc")
     options = parser.parse_args(argv)
-    spec, out = Path(options.spec), Path(options.out)
+    spec, out = Records(options.spec), Path(options.out)
     try:
         frequency_against_code(spec, out)
         phase_noise(spec, out)
