@@ -5,7 +5,7 @@ F ?= 2.44e9
 
 COSIM := build/cosim/abelia_cal_cosim.so
 
-.PHONY: all coil coil-check cosim typical corners mc crossings ramps layout pictures extract noise-without-tail-capacitor test clean
+.PHONY: all coil coil-check cosim logic typical corners mc crossings ramps layout pictures extract noise-without-tail-capacitor test clean
 
 all: coil-check cosim
 
@@ -25,6 +25,17 @@ $(COSIM): rtl/abelia_cal.sv sim/abelia_cal_cosim.v
 	rm -rf build/cosim
 	mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen -- ../../sim/abelia_cal_cosim.v ../../rtl/abelia_cal.sv
+
+# calibration logic in Icarus: the testbench around the model and the reset test, in build/logic
+SEARCH_TOP := build/logic/abelia_cal_model_search.vvp
+
+logic: $(SEARCH_TOP)
+	bash sim/run_logic.sh
+
+# one search from reset around the model, for the calibrate bench
+$(SEARCH_TOP): sim/abelia_cal_model_search.sv rtl/abelia_cal.sv model/abelia_vco_model.sv
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
 
 # whole circuit from reset with the 64-cycle window, at tt
 typical: cosim

@@ -51,11 +51,11 @@ then draws leakage only.
 | `coilmodel/` | the coil model and its width sweep |
 | `layout/` | `draw_core.py`, which draws abelia_core and abelia_bank, and `reduce_extracted.py`, which shrinks their extracted netlists for simulation |
 | `rtl/` | `abelia_cal.sv`, the search and the edge counter |
-| `sim/` | the d_cosim wrapper that runs the logic inside ngspice through Verilator |
+| `sim/` | the d_cosim wrapper that runs the logic inside ngspice through Verilator, the logic testbench and reset test in Icarus, and the model search top (see `doc/logic.rst`) |
 | `benches/` | ngspice decks and their post-processing scripts; `crossings.toml` holds the corners of the runs outside CI |
 | `signoff/` | the sign-off configurations, `abelia.toml` for the macro and `abelia_layout.toml` for the drawn core and bank, and the list of open items (`signoff/pending`) |
-| `doc/` | coil, layout, tail mirror, phase noise, corners and crossings, design review, design failures |
-| `tests/` | pytest tests of the coil model and of every measurement script; `tests/faults/` holds the planted faults |
+| `doc/` | coil, layout, tail mirror, phase noise, corners and crossings, calibration logic, design review, design failures |
+| `tests/` | pytest tests of the coil model, of every measurement script and of the logic runner; `tests/cases/` holds the model's parameter files; `tests/faults/` holds the planted faults |
 
 ## Results
 
@@ -95,7 +95,8 @@ tail filter's bypass has released. Rows marked pending are open in
 | model_agreement | <= 0.5 % | | | | pending, needs the model |
 | clock_input_stability, phase margin | >= 60 deg | 87.7 | 78.4 | 93.2 | met |
 | clock_input_startup, settling after enable | <= 125 ns | 18.1 | 29.4 | 17.0 | met |
-| logic_bench, logic_reset, flow_* | | | | | pending, not built yet |
+| logic_bench, logic_reset, failed checks and unknown outputs (Icarus, `signoff sim`) | 0 | 0, 0 | | | met |
+| flow_* | | | | | pending, not built yet |
 
 The project adds rows of its own:
 
@@ -116,9 +117,10 @@ The project adds rows of its own:
 
 The settle bench prints the frequency drift from 150 ns to 1 us after enable
 beside tail_settle: -0.011% at tt, -0.037% at ss_cold and -0.001% at ff_hot, at
-code 0, the worse code. The two planted faults (a one-shot resistor typed a
-tenth of its length, and the bank's tank buses drawn 4 um wide over every
-column) are caught by tail_bypass_length and bank_off_capacitance. The drawn
+code 0, the worse code. The three planted faults (a one-shot resistor typed a
+tenth of its length, the bank's tank buses drawn 4 um wide over every
+column, and the search's decision taken with >=) are caught by
+tail_bypass_length, bank_off_capacitance and logic_bench. The drawn
 core is 1,186 um2 and the bank 24,207 um2, and Magic extracts 240 fF and
 2,581 fF of wiring in them.
 
@@ -136,6 +138,7 @@ under way. The layout configuration ran beside it and took 10 minutes.
 ```
 make test        # pytest, extraction, then both signoff runs, then the open items
 make typical     # the whole circuit from reset with the 64-cycle window, at tt
+make logic       # the logic testbench around the model and the reset test, in Icarus
 make coil L=3.73n F=2.44e9
 make layout      # draws the core and bank into build/layout
 make extract     # Magic's netlists and the reduced ones, in build/extracted
@@ -149,7 +152,7 @@ make noise-without-tail-capacitor   # the noise bench without the tail capacitor
 
 `make test` is what CI runs (`.ci/run`, which also installs numpy, pytest and
 klayout from PyPI). The project needs these tools on the PATH: ngspice 45 with
-XSPICE, Verilator, KLayout, Magic, Netgen and `signoff`, the sign-off command.
+XSPICE, Verilator, Icarus Verilog, KLayout, Magic, Netgen and `signoff`, the sign-off command.
 The last line of `signoff run` is the verdict, and only SIGNOFF PASS means
 signed off. SIGNOFF OPEN means that every failing item is listed in
 `signoff/pending` with its reason, so the macro is not signed off yet.
