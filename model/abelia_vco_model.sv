@@ -32,64 +32,86 @@ module abelia_vco_model #(
   real c3_0, c3_1, c3_2, g3_0, g3_1, g3_2;
   logic params_read = 1'b0;
 
+  // a number's characters only, so 8.0e-13junk is refused
+  function automatic bit numeric(input string text);
+    byte character;
+    for (int i = 0; i < text.len(); i++) begin
+      character = text[i];
+      if (!(character >= "0" && character <= "9") && character != "." && character != "e"
+          && character != "E" && character != "+" && character != "-")
+        return 1'b0;
+    end
+    return text.len() > 0;
+  endfunction
+
   // parameter file: "name value" a line, # starts a comment line
   initial begin : read_params
-    int              fd, n, seen;
+    int              fd, n;
     string           line;
     logic [8*16-1:0] name;
+    string           word, number, rest;
     real             value;
+    int              index;
+    bit   [36:0]     seen;
 
-    seen = 0;
+    seen = '0;
     fd = $fopen(PARAMS, "r");
     if (fd == 0) $fatal(1, "abelia_vco_model: cannot open %s", PARAMS);
     while ($fgets(line, fd) != 0) begin
       if (line.len() < 2 || line[0] == "#") continue;
-      n = $sscanf(line, "%s %f", name, value);
-      if (n != 2) $fatal(1, "abelia_vco_model: unreadable line in %s: %s", PARAMS, line);
-      seen++;
+      // $sscanf in Verilator counts a conversion that meets the line's end as -1, so a third
+      // word is looked for on its own
+      rest = "";
+      n = $sscanf(line, "%s %s", word, number);
+      void'($sscanf(line, "%s %s %s", word, number, rest));
+      if (n != 2 || rest != "" || !numeric(number) || $sscanf(number, "%f", value) != 1)
+        $fatal(1, "abelia_vco_model: unreadable line in %s: %s", PARAMS, line);
+      void'($sscanf(line, "%s", name));
       case (name)
-        "temp_c":     temp_c = value;
-        "ls":         ls = value;
-        "rs":         rs_nom = value;
-        "rs_tc1":     rs_tc1 = value;
-        "cs":         cs = value;
-        "cox":        cox = value;
-        "csi":        csi = value;
-        "rsi":        rsi = value;
-        "c0":         c0 = value;
-        "c1":         c1 = value;
-        "c2":         c2 = value;
-        "g0":         g0 = value;
-        "g1":         g1 = value;
-        "g2":         g2 = value;
-        "dc0":        dc[0] = value;
-        "dc1":        dc[1] = value;
-        "dc2":        dc[2] = value;
-        "dc3":        dc[3] = value;
-        "dc4":        dc[4] = value;
-        "dg0":        dg[0] = value;
-        "dg1":        dg[1] = value;
-        "dg2":        dg[2] = value;
-        "dg3":        dg[3] = value;
-        "dg4":        dg[4] = value;
-        "a_ref":      a_ref = value;
-        "kr0":        kr0 = value;
-        "kr1":        kr1 = value;
-        "kr2":        kr2 = value;
-        "ki0":        ki0 = value;
-        "ki1":        ki1 = value;
-        "ki2":        ki2 = value;
-        "c3_0":       c3_0 = value;
-        "c3_1":       c3_1 = value;
-        "c3_2":       c3_2 = value;
-        "g3_0":       g3_0 = value;
-        "g3_1":       g3_1 = value;
-        "g3_2":       g3_2 = value;
+        "temp_c":     begin temp_c = value; index = 0; end
+        "ls":         begin ls = value; index = 1; end
+        "rs":         begin rs_nom = value; index = 2; end
+        "rs_tc1":     begin rs_tc1 = value; index = 3; end
+        "cs":         begin cs = value; index = 4; end
+        "cox":        begin cox = value; index = 5; end
+        "csi":        begin csi = value; index = 6; end
+        "rsi":        begin rsi = value; index = 7; end
+        "c0":         begin c0 = value; index = 8; end
+        "c1":         begin c1 = value; index = 9; end
+        "c2":         begin c2 = value; index = 10; end
+        "g0":         begin g0 = value; index = 11; end
+        "g1":         begin g1 = value; index = 12; end
+        "g2":         begin g2 = value; index = 13; end
+        "dc0":        begin dc[0] = value; index = 14; end
+        "dc1":        begin dc[1] = value; index = 15; end
+        "dc2":        begin dc[2] = value; index = 16; end
+        "dc3":        begin dc[3] = value; index = 17; end
+        "dc4":        begin dc[4] = value; index = 18; end
+        "dg0":        begin dg[0] = value; index = 19; end
+        "dg1":        begin dg[1] = value; index = 20; end
+        "dg2":        begin dg[2] = value; index = 21; end
+        "dg3":        begin dg[3] = value; index = 22; end
+        "dg4":        begin dg[4] = value; index = 23; end
+        "a_ref":      begin a_ref = value; index = 24; end
+        "kr0":        begin kr0 = value; index = 25; end
+        "kr1":        begin kr1 = value; index = 26; end
+        "kr2":        begin kr2 = value; index = 27; end
+        "ki0":        begin ki0 = value; index = 28; end
+        "ki1":        begin ki1 = value; index = 29; end
+        "ki2":        begin ki2 = value; index = 30; end
+        "c3_0":       begin c3_0 = value; index = 31; end
+        "c3_1":       begin c3_1 = value; index = 32; end
+        "c3_2":       begin c3_2 = value; index = 33; end
+        "g3_0":       begin g3_0 = value; index = 34; end
+        "g3_1":       begin g3_1 = value; index = 35; end
+        "g3_2":       begin g3_2 = value; index = 36; end
         default: $fatal(1, "abelia_vco_model: unknown parameter %0s in %s", name, PARAMS);
       endcase
+      if (seen[index]) $fatal(1, "abelia_vco_model: %0s given twice in %s", name, PARAMS);
+      seen[index] = 1'b1;
     end
     $fclose(fd);
-    if (seen != 37) $fatal(1, "abelia_vco_model: %s holds %0d of 37 parameters", PARAMS, seen);
+    if (!(&seen)) $fatal(1, "abelia_vco_model: %s holds %0d of 37 parameters", PARAMS, $countones(seen));
     params_read = 1'b1;
   end
 

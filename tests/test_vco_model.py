@@ -79,3 +79,15 @@ def test_garbled_or_short_parameter_file_fails(tmp_path):
     path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("dc3")) + "\n")
     with pytest.raises(model_fit.FitError):
         model.model_table(path, tmp_path / "run2")
+
+
+def test_a_name_given_twice_or_a_number_with_trailing_text_fails(tmp_path):
+    path = tmp_path / "twice.params"
+    model_fit.write_params(path, lc_params(), "test")
+    text = path.read_text()
+    path.write_text(text.replace("cs 0\n", "ls 3.73e-09\n"))
+    with pytest.raises(model_fit.FitError):
+        model.model_table(path, tmp_path / "run1")
+    path.write_text(text.replace("c0 9e-13", "c0 9e-13junk"))
+    with pytest.raises(model_fit.FitError):
+        model.model_table(path, tmp_path / "run2")

@@ -51,12 +51,13 @@ then draws leakage only.
 | `coilmodel/` | the coil model and its width sweep |
 | `layout/` | `draw_core.py`, which draws abelia_core and abelia_bank, and `reduce_extracted.py`, which shrinks their extracted netlists for simulation |
 | `rtl/` | `abelia_cal.sv`, the search and the edge counter |
-| `sim/` | the d_cosim wrapper that runs the logic inside ngspice through Verilator |
+| `sim/` | the d_cosim wrapper that runs the logic inside ngspice through Verilator, the logic testbench and reset test in Icarus, the model search top (see `doc/logic.rst`) and the model's table printer |
+| `model/` | `abelia_vco_model.sv`, the real-number VCO model (see `doc/model.rst`) |
 | `flow/` | the OpenROAD flow of the calibration logic, its constraints, and the script that times it at the slow and fast corners (see `doc/flow.rst`) |
-| `benches/` | ngspice decks and their post-processing scripts; `crossings.toml` holds the corners of the runs outside CI |
+| `benches/` | ngspice decks and their post-processing scripts, the model's fit; `crossings.toml` holds the corners of the runs outside CI |
 | `signoff/` | the sign-off configurations, `abelia.toml` for the macro and `abelia_layout.toml` for the drawn core and bank, and the list of open items (`signoff/pending`) |
-| `doc/` | coil, layout, tail mirror, phase noise, corners and crossings, design review, design failures, the logic's flow |
-| `tests/` | pytest tests of the coil model and of every measurement script; `tests/faults/` holds the planted faults |
+| `doc/` | the datasheet, coil, layout, tail mirror, phase noise, model, corners and crossings, calibration logic, the logic's flow, design review, design failures |
+| `tests/` | pytest tests of the coil model, of every measurement script, of the model and of the logic runner; `tests/cases/` holds the model's fitted parameter files; `tests/faults/` holds the planted faults |
 
 ## Results
 
@@ -96,7 +97,7 @@ tail filter's bypass has released. Rows marked pending are open in
 | model_agreement | <= 0.5 % | | | | pending, needs the model |
 | clock_input_stability, phase margin | >= 60 deg | 87.7 | 78.4 | 93.2 | met |
 | clock_input_startup, settling after enable | <= 125 ns | 18.1 | 29.4 | 17.0 | met |
-| logic_bench, logic_reset | | | | | pending, not built yet |
+| logic_bench, logic_reset, failed checks and unknown outputs (Icarus, `signoff sim`) | 0 | 0, 0 | | | met |
 | flow_routing, violations after detailed routing (`signoff sim signoff/abelia.toml flow`, see `doc/flow.rst`) | 0 | 0 | | | met |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, worst slack with a 5% derate at the flow's slow and fast Liberty (same run) | >= 0 ns | 1.0781, 0.5246, 3.8110, 0.1399 | | | met |
 
@@ -119,9 +120,10 @@ The project adds rows of its own:
 
 The settle bench prints the frequency drift from 150 ns to 1 us after enable
 beside tail_settle: -0.011% at tt, -0.037% at ss_cold and -0.001% at ff_hot, at
-code 0, the worse code. The two planted faults (a one-shot resistor typed a
-tenth of its length, and the bank's tank buses drawn 4 um wide over every
-column) are caught by tail_bypass_length and bank_off_capacitance. The drawn
+code 0, the worse code. The three planted faults (a one-shot resistor typed a
+tenth of its length, the bank's tank buses drawn 4 um wide over every
+column, and the search's decision taken with >=) are caught by
+tail_bypass_length, bank_off_capacitance and logic_bench. The drawn
 core is 1,186 um2 and the bank 24,207 um2, and Magic extracts 240 fF and
 2,581 fF of wiring in them.
 
@@ -139,6 +141,7 @@ under way. The layout configuration ran beside it and took 10 minutes.
 ```
 make test        # pytest, extraction, then both signoff runs, then the open items
 make typical     # the whole circuit from reset with the 64-cycle window, at tt
+make logic       # the logic testbench around the model and the reset test, in Icarus
 make coil L=3.73n F=2.44e9
 make layout      # draws the core and bank into build/layout
 make extract     # Magic's netlists and the reduced ones, in build/extracted
@@ -153,9 +156,9 @@ make flow        # the calibration logic through the OpenROAD flow, figures on s
 
 `make test` is what CI runs (`.ci/run`, which also installs numpy, pytest and
 klayout from PyPI). The project needs these tools on the PATH: ngspice 45 with
-XSPICE, Verilator, KLayout, Magic, Netgen, Yosys with `read_slang`, OpenROAD
-with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) and
-`signoff`, the sign-off command.
+XSPICE, Verilator, Icarus Verilog, KLayout, Magic, Netgen, Yosys with
+`read_slang`, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (default
+`/opt/orfs/flow`) and `signoff`, the sign-off command.
 The last line of `signoff run` is the verdict, and only SIGNOFF PASS means
 signed off. SIGNOFF OPEN means that every failing item is listed in
 `signoff/pending` with its reason, so the macro is not signed off yet.
