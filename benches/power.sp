@@ -64,5 +64,13 @@ foreach code 0 31
   let total_mw = -supply_current*supply_voltage*1e3 + 0*tank_running + 0*divider_running
   print total_mw
 end
+
+* standby: enable low with ibias present, the tail current parked in its dummy path
+destroy all
+alterparam enable_at = 1
+reset
+op
+let standby_ma = -i(vsupply)*1e3
+print standby_ma
 .endc
 .end
