@@ -33,8 +33,13 @@ crossing, ramp and mismatch runs.
    * - R2
      - high
      - A model from 1/(2 pi sqrt(LC)) reads 0.5 to 1.4% high.
-     - Not built yet: the model and its bench come later.
-     - Pending (``model``, ``model_agreement``).
+     - The model finds the zero of the whole tank's susceptance with the
+       coil's lumped two-port at the corner's temperature, and adds the
+       Groszkowski shift from a third harmonic balanced across the tank
+       (``doc/model.rst``).
+     - ``model_agreement`` on the model bench at codes 0, 8, 16, 24 and 31 at
+       every corner, which prints each term's share (``coil_loss_term``,
+       ``groszkowski_term``).
    * - R3
      - medium
      - Off switch nodes biased to vdd see 2.42 V at ff_hot.
@@ -89,8 +94,9 @@ crossing, ramp and mismatch runs.
      - A window of 0 or a dead oscillator ends the search at code 0 with done.
      - A window of 0 never starts and raises error. A window with no edge
        stops the search with error high and done low.
-     - The self-checking logic bench with the cases window 0, ratio 0, enable
-       falling mid-window and no divided clock is not built yet (pending).
+     - ``logic_bench`` on the logic testbench (``sim/abelia_cal_tb.sv``,
+       ``doc/logic.rst``), with the cases window 0, ratio 0, enable falling
+       mid-window and no divided clock.
    * - S1
      - medium
      - The span rows can pass on the schematic while the drawn core, with its
@@ -159,8 +165,9 @@ crossing, ramp and mismatch runs.
      - medium
      - A tail capacitor moves the carrier, so a model fitted with the core
        biased some other way loses its budget.
-     - The model's fit will bias the core through the real abelia_tail.
-     - Not built yet (pending ``model``, ``model_agreement``).
+     - The model's fit drives abelia_vco without its coil, so the core is
+       biased through the real abelia_tail and its capacitor.
+     - ``model_agreement`` at every corner (model bench).
    * - R17
      - high
      - CI took 49 to 82 minutes, selfcal alone 45 to 80, because ngspice lowers
