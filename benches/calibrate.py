@@ -50,6 +50,7 @@ def main():
         model_fit.write_params(params_path, params, os.environ.get("SIGNOFF_CORNER", "?"))
         code = model_search(params_path, directory / "search")
         table = model.model_table(params_path, directory / "model")
+        weight_error = model.bank_weight_error(params)
         _, log = model_fit.run_ngspice(directory, "transistor", model.vco_deck(header, netlist, (code,)))
         f_transistor, _ = model.parse_transistor(log, (code,))[code]
     except (model_fit.FitError, subprocess.CalledProcessError, OSError) as problem:
@@ -60,6 +61,7 @@ def main():
     print(f"model_f_ghz = {table[code]['f'] / 1e9:.5f}")
     print(f"f_ghz = {f_transistor / 1e9:.5f}")
     print(f"freq_error_mhz = {abs(f_transistor - TARGET_HZ) / 1e6:.3f}")
+    print(f"bank_weight_error_pct = {weight_error:.3f}")
     return 0
 
 

@@ -96,7 +96,31 @@ model with the 64-cycle window in Icarus, and runs abelia_vco on transistors at
 the code it picks. The search bench compares each of its five transistor
 counts with the model's f x window / (16 x 32 MHz) for the same trial code.
 
-RESULTS_PLACEHOLDER
+In CI's run of ``make test`` on a clean clone of commit a749d50 the model
+read within 0.21% of the transistors at every code and corner:
+
+=======  ==================  ==================  ==================
+Code     tt                  ss_cold             ff_hot
+=======  ==================  ==================  ==================
+0        2.7026 / 2.7038     2.7011 / 2.7017     2.6956 / 2.6951
+8        2.4762 / 2.4787     2.4424 / 2.4436     2.5017 / 2.5023
+16       2.2977 / 2.3009     2.2450 / 2.2462     2.3436 / 2.3449
+24       2.1521 / 2.1559     2.0878 / 2.0894     2.2116 / 2.2131
+31       2.0446 / 2.0488     1.9737 / 1.9760     2.1123 / 2.1139
+largest  0.203%              0.113%              0.075%
+=======  ==================  ==================  ==================
+
+Each cell is the model's frequency over the transistors', in GHz. The model
+reads low by up to 0.2% at code 31, and its swing reads 1.5 to 3% above the
+transistors' fundamental (1.305 against 1.287 V at tt, code 0; 1.307 against
+1.272 V at ss_cold, code 31). The harmonic term is -1.13% at tt, code 0 and
+-0.30% at code 31, and Rs lowers the frequency by 0.28 to 0.64%. In the same
+run the model's search with the 64-cycle window picked codes 9, 7 and 10 at tt,
+ss_cold and ff_hot, and the transistors ran 14.3, 32.0 and 20.1 MHz from
+2.44 GHz there. At ss_cold code 8 counts 305 edges against the target's 305,
+which is not above it, so the search keeps code 7, 32 MHz high, rather than
+code 8, 2 MHz high. The five 2-cycle counts of the search bench lay within
+0.52, 0.77 and 0.47 edges of the model's.
 
 Four forms of the harmonic term came before this one. The first ran at tt
 only, the others at the three corners against the same transistor runs:

@@ -61,45 +61,49 @@ then draws leakage only.
 
 ## Results
 
-The figures come from the run of `make test` on a clean clone of commit
-c670d9f on 2026-12-25 (`signoff run signoff/abelia.toml` and
-`signoff run signoff/abelia_layout.toml`), except the search bench at ff_hot,
-which stopped there on a time step too small (see `doc/failures.rst`) and
-whose figures come from `signoff sim signoff/abelia.toml search --corner
-ff_hot` on the deck as mended; CI's run of commit aea13d1, with that deck,
-passed. In every bench of the macro's
-configuration the drawn core and bank are simulated extracted (capacitance
-only, from the netlist that `layout/reduce_extracted.py` makes of Magic's) and
-the coil, tail, buffer, clock input and divider as schematics; signoff's own
-table calls such a run "on the schematic" because some of its blocks are. The
-layout configuration simulates Magic's own netlist of the core and bank. The
-frequency, amplitude and power are read 150 ns or more after enable, once the
-tail filter's bypass has released. Rows marked pending are open in
-`signoff/pending`, with their reasons.
+The figures come from CI's run of `make test` on a clean clone of commit
+a749d50 on 2026-12-26, in which `signoff run signoff/abelia.toml` and
+`signoff run signoff/abelia_layout.toml` both ended SIGNOFF PASS. In every
+bench of the macro's configuration the drawn core and bank are simulated
+extracted (capacitance only, from the netlist that `layout/reduce_extracted.py`
+makes of Magic's) and the coil, tail, buffer, clock input and divider as
+schematics; signoff's own table calls such a run "on the schematic" because
+some of its blocks are. The layout configuration simulates Magic's own netlist
+of the core and bank. The frequency, amplitude and power are read 150 ns or
+more after enable, once the tail filter's bypass has released. The model rows
+compare the SystemVerilog model, fitted at each corner inside the bench that
+uses it, with the transistors (`doc/model.rst`). `doc/datasheet.rst` holds the
+same figures with the pins, modes and curves.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| coil_q, coil Q at 2.44 GHz (model's lumped coil) | >= 7 | 8.04 | | | met |
-| span_top, code 0, Magic's extraction | >= 2.60 GHz | 2.7056 | 2.7016 | 2.6983 | met (abelia_layout) |
-| span_bottom, code 31, Magic's extraction | <= 2.30 GHz | 2.0482 | 1.9756 | 2.1129 | met (abelia_layout) |
-| span_top, code 0, reduced extraction | >= 2.60 GHz | 2.7038 | 2.7017 | 2.6951 | met |
-| span_bottom, code 31, reduced extraction | <= 2.30 GHz | 2.0488 | 1.9760 | 2.1139 | met |
-| carries_monotonic, smallest step at 7/8, 15/16, 23/24 | >= 0 MHz | 16.43 (worst of 30 samples) | | | met |
-| calibrated_frequency (model's search) | <= 50 MHz | | | | pending, needs the model |
-| window_counts | <= 1 edge | 9, 10, 9, 10, 9 | 8, 10, 9, 9, 10 | 9, 10, 9, 10, 10 | pending, needs the model's counts |
-| window_decisions | 0 | 0 | 0 | 0 | met |
-| calibrated_frequency_from_reset (selfcal) | <= 50 MHz | 14.29 (code 9, 2.4543 GHz) | | | met |
-| phase_noise, worst of codes 0, 16, 31 (Leeson estimate) | <= -108 dBc/Hz | -118.00 | -120.35 | -116.03 | met |
-| phase_noise_stretch | <= -114 dBc/Hz | -118.00 | | | met (stretch) |
-| startup_code0, startup_code31 | <= 100 ns | | 3.80, 5.89 | | met |
-| power, worse of codes 0 and 31, 150 to 250 ns after enable | <= 13 mW | 7.69 | | | met |
-| power_stretch | <= 8 mW | 7.69 | | | met (stretch) |
-| model_agreement | <= 0.5 % | | | | pending, needs the model |
-| clock_input_stability, phase margin | >= 60 deg | 87.7 | 78.4 | 93.2 | met |
-| clock_input_startup, settling after enable | <= 125 ns | 18.1 | 29.4 | 17.0 | met |
-| logic_bench, logic_reset, failed checks and unknown outputs (Icarus, `signoff sim`) | 0 | 0, 0 | | | met |
-| flow_routing, violations after detailed routing (`signoff sim signoff/abelia.toml flow`, see `doc/flow.rst`) | 0 | 0 | | | met |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, worst slack with a 5% derate at the flow's slow and fast Liberty (same run) | >= 0 ns | 1.0781, 0.5246, 3.8110, 0.1399 | | | met |
+| coil_q, coil Q at 2.44 GHz | >= 7 | 8.04 | | | coil model |
+| span_top, code 0, Magic's extraction | >= 2.60 GHz | 2.7056 | 2.7016 | 2.6983 | extracted (abelia_layout) |
+| span_bottom, code 31, Magic's extraction | <= 2.30 GHz | 2.0482 | 1.9756 | 2.1129 | extracted (abelia_layout) |
+| span_top, code 0, reduced extraction | >= 2.60 GHz | 2.7038 | 2.7017 | 2.6951 | extracted |
+| span_bottom, code 31, reduced extraction | <= 2.30 GHz | 2.0488 | 1.9760 | 2.1139 | extracted |
+| carries_monotonic, smallest step at 7/8, 15/16, 23/24 | >= 0 MHz | 16.43 (worst of 30 samples) | | | extracted |
+| calibrated_frequency, the model's 64-cycle search, then the transistors at its code | <= 50 MHz | 14.26 (code 9) | 31.97 (code 7) | 20.06 (code 10) | model and extracted |
+| window_counts, 2-cycle windows against the model's counts | <= 1 edge | 0.517 | 0.770 | 0.474 | extracted and model |
+| window_decisions | 0 | 0 | 0 | 0 | extracted |
+| calibrated_frequency_from_reset (selfcal) | <= 50 MHz | 14.29 (code 9, 2.4543 GHz) | | | extracted |
+| phase_noise, worst of codes 0, 16, 31 (Leeson estimate) | <= -108 dBc/Hz | -118.00 | -120.35 | -116.03 | extracted, estimate |
+| phase_noise_stretch | <= -114 dBc/Hz | -118.00 | | | extracted, estimate |
+| startup_code0, startup_code31 | <= 100 ns | | 3.80, 5.89 | | extracted |
+| power, worse of codes 0 and 31, 150 to 250 ns after enable | <= 13 mW | 7.69 | | | extracted |
+| power_stretch | <= 8 mW | 7.69 | | | extracted |
+| model_agreement, codes 0, 8, 16, 24, 31 | <= 0.5 % | 0.203 | 0.113 | 0.075 | model and extracted |
+| clock_input_stability, phase margin | >= 60 deg | 87.7 | 78.4 | 93.2 | schematic |
+| clock_input_startup, settling after enable | <= 125 ns | 18.1 | 29.4 | 17.0 | extracted |
+| logic_bench, logic_reset, failed checks and unknown outputs | 0 | 0, 0 | | | RTL and model, Icarus |
+| flow_routing, violations after detailed routing | 0 | 0 | | | OpenROAD flow |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, with a 5% derate | >= 0 ns | 1.078, 0.525, 3.811, 0.140 | | | OpenROAD flow |
+
+The power row is the transistors' figure. The calibration logic adds about
+0.43 mW at tt by the flow's estimate (`doc/flow.rst`), so the macro draws
+about 8.1 mW while it calibrates. With enable low and ibias present the macro
+draws 2.06 mA at tt (standby, printed by the power bench). The flow places 906
+cells in 6,434 um2.
 
 The project adds rows of its own:
 
@@ -114,27 +118,38 @@ The project adds rows of its own:
 | bank_switch_stress, largest voltage on a bank device | <= 1.95 V | 1.55 | 1.40 | 1.68 |
 | bank_off_capacitance, every unit off | <= 375 fF | 340.3 | 359.5 | 320.3 |
 | bank_q, bank Q at code 31 | >= 40 | 54.8 | 48.4 | 56.7 |
+| model_bank_weights, fitted bit steps against binary | <= 1 % | 0.087 | 0.060 | 0.098 |
 | divider_ratio | 16 | 16 | 16 | 16 |
 | divider_top_speed, divides by 16 at 3 GHz | 1 | 1 | 1 | 1 |
 | power_down_current, enable low and ibias removed | <= 10 uA | 0.062 | 0.0002 | 5.6 |
 
+In that run model_bank_weights was read from the model bench. It now reads the
+calibrate bench's fit, which is the same fit and gave the same 0.06% at ss_cold
+(`signoff sim signoff/abelia.toml calibrate --corner ss_cold`), so that its
+planted fault reruns the shorter bench.
+
 The settle bench prints the frequency drift from 150 ns to 1 us after enable
 beside tail_settle: -0.011% at tt, -0.037% at ss_cold and -0.001% at ff_hot, at
-code 0, the worse code. The three planted faults (a one-shot resistor typed a
-tenth of its length, the bank's tank buses drawn 4 um wide over every
-column, and the search's decision taken with >=) are caught by
-tail_bypass_length, bank_off_capacitance and logic_bench. The drawn
-core is 1,186 um2 and the bank 24,207 um2, and Magic extracts 240 fF and
-2,581 fF of wiring in them.
+code 0, the worse code (clean clone of commit c670d9f). Four planted faults are
+caught: a one-shot resistor typed a tenth of its length (tail_bypass_length),
+the bank's tank buses drawn 4 um wide over every column (bank_off_capacitance),
+bit 4 of the bank one unit short in schematic and floor plan
+(model_bank_weights, 3.42% at tt in a by-hand run of the patched copy) and the
+search's decision taken with >= (logic_bench, 61 failed checks). The drawn core
+is 1,186 um2 and the bank 24,207 um2, and Magic extracts 240 fF and 2,581 fF of
+wiring in them.
 
 The crossings, the supply ramps and the 200-sample mismatch run are outside CI
 and are recorded in `doc/corners.rst`.
 
-CI took 51 minutes on 8 cores for commit c670d9f, and 52 minutes (3,127 s)
-for commit aea13d1. In the first of these runs selfcal, the whole circuit from reset with
-the 64-cycle window (11 us), took 40 minutes of one core, and started
-about 10 minutes into the run, once the benches of the rows ahead of it were
-under way. The layout configuration ran beside it and took 10 minutes.
+CI took 3,847 s (64 minutes) on 8 cores. selfcal, the whole circuit from reset
+with the 64-cycle window (11 us), took 40.5 minutes of one core and started
+12 minutes into the run, once the 30 carries samples ahead of it had slots.
+The planted faults ran after the rows and took 11 minutes, most of it the
+bank fault's re-extraction and its bench; that bench is now the calibrate
+bench, about 3 minutes shorter than the model bench it replaced. The layout
+configuration ran beside the macro's and took 11 minutes. All benches together
+used about 250 minutes of CPU.
 
 ## Commands
 
@@ -151,11 +166,13 @@ make mc          # the carries bench with 200 mismatch samples
 make crossings   # each block's shortest bench at the specification's crossings
 make ramps       # the whole circuit from a supply ramp at ss_cold and ff_hot
 make noise-without-tail-capacitor   # the noise bench without the tail capacitor
+make model       # the model bench at the three corners; its fits become tests/cases/model_*.params
+make datasheet   # reruns the benches behind the datasheet's curves and redraws them in doc/
 make flow        # the calibration logic through the OpenROAD flow, figures on stdout
 ```
 
-`make test` is what CI runs (`.ci/run`, which also installs numpy, pytest and
-klayout from PyPI). The project needs these tools on the PATH: ngspice 45 with
+`make test` is what CI runs (`.ci/run`, which also installs numpy, pytest,
+klayout and matplotlib from PyPI). The project needs these tools on the PATH: ngspice 45 with
 XSPICE, Verilator, Icarus Verilog, KLayout, Magic, Netgen, Yosys with
 `read_slang`, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (default
 `/opt/orfs/flow`) and `signoff`, the sign-off command.
