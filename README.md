@@ -146,8 +146,11 @@ CI took 3,847 s (64 minutes) on 8 cores. selfcal, the whole circuit from reset
 with the 64-cycle window (11 us), took 40.5 minutes of one core and started
 12 minutes into the run, once the 30 carries samples ahead of it had slots.
 The planted faults ran after the rows and took 11 minutes, most of it the
-bank fault's re-extraction and its bench; that bench is now the calibrate
-bench, about 3 minutes shorter than the model bench it replaced. The layout
+bank fault's re-extraction and its bench. That bench is now the calibrate
+bench: in `signoff run signoff/abelia.toml --only faults` on commit b5029c3 the
+four faults ran in 6 minutes and all were caught (model_bank_weights 3.40 to
+3.43% on the faulted bank); the whole clean-copy run that the tool starts
+after them was stopped there. The layout
 configuration ran beside the macro's and took 11 minutes. All benches together
 used about 250 minutes of CPU.
 
