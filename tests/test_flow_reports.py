@@ -5,24 +5,52 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 from reports import (ReportError, cell_figures, route_violations, total_power_mw,  # noqa: E402
                      worst_slacks)
 
+# the lines the readers use, typed in from one run of flow/flow.py
+CASES = {
+    "sta_slow": """check_setup clean
+worst slack max 1.0781
+worst slack min 0.5246
+""",
+    "power_typical": """check_setup clean
+annotated flip-flops: edges 10 timer 7
+Group                   Internal   Switching     Leakage       Total
+                           Power       Power       Power       Power (Watts)
+--------------------------------------------------------------------
+Sequential           1.68756e-04 2.63012e-05 6.96917e-10 1.95058e-04  45.4%
+Combinational        2.04399e-05 1.90752e-05 1.87791e-09 3.95170e-05   9.2%
+Clock                1.40451e-04 5.50243e-05 1.15467e-10 1.95475e-04  45.5%
+--------------------------------------------------------------------
+Total                3.29647e-04 1.00401e-04 2.69029e-09 4.30050e-04 100.0%
+""",
+    "route": """{"detailedroute__route__drc_errors__iter:0": 243,
+ "detailedroute__route__drc_errors__iter:1": 85,
+ "detailedroute__route__drc_errors__iter:2": 67,
+ "detailedroute__route__drc_errors__iter:3": 0,
+ "detailedroute__route__drc_errors": 0}
+""",
+    "report": """{"finish__design__instance__count__class:fill_cell": 1493,
+ "finish__design__instance__count": 906,
+ "finish__design__instance__area": 6433.67,
+ "finish__design__instance__count__stdcell": 906,
+ "finish__design__instance__area__stdcell": 6433.67}
+""",
+}
+
 
 def case(name):
-    with open(os.path.join(CASES, name)) as handle:
-        return handle.read()
+    return CASES[name]
 
 
 def test_slacks_of_the_slow_corner():
-    # excerpt of build/flow/sta_slow.log: setup 1.0781 ns on the edge counter, hold 0.5246 ns
-    assert worst_slacks(case("flow_sta_slow.log")) == (1.0781, 0.5246)
+    assert worst_slacks(case("sta_slow")) == (1.0781, 0.5246)
 
 
 def test_negative_slack_keeps_its_sign():
-    text = case("flow_sta_slow.log").replace("worst slack min 0.5246", "worst slack min -0.0312")
+    text = case("sta_slow").replace("worst slack min 0.5246", "worst slack min -0.0312")
     assert worst_slacks(text) == (1.0781, -0.0312)
 
 
@@ -35,8 +63,8 @@ def test_negative_slack_keeps_its_sign():
     ("worst slack min 0.5246\n", "worst slack min 0.5246\nworst slack min 0.1\n"),
 ])
 def test_broken_timing_log_fails(edit):
-    text = case("flow_sta_slow.log").replace(*edit)
-    assert text != case("flow_sta_slow.log")
+    text = case("sta_slow").replace(*edit)
+    assert text != case("sta_slow")
     with pytest.raises(ReportError):
         worst_slacks(text)
 
@@ -48,7 +76,7 @@ def test_empty_timing_log_fails():
 
 def test_power_at_typical_in_mw():
     # report_power's Total column, 4.30050e-04 W
-    assert total_power_mw(case("flow_power_typical.log")) == pytest.approx(0.430050, rel=1e-6)
+    assert total_power_mw(case("power_typical")) == pytest.approx(0.430050, rel=1e-6)
 
 
 @pytest.mark.parametrize("edit", [
@@ -58,16 +86,16 @@ def test_power_at_typical_in_mw():
     ("annotated flip-flops: edges 10 timer 7", "annotated flip-flops: edges 0 timer 7"),
 ])
 def test_broken_power_log_fails(edit):
-    text = case("flow_power_typical.log").replace(*edit)
-    assert text != case("flow_power_typical.log")
+    text = case("power_typical").replace(*edit)
+    assert text != case("power_typical")
     with pytest.raises(ReportError):
         total_power_mw(text)
 
 
 def test_route_violations_after_the_last_iteration():
     # 243, 85 and 67 after the first iterations, none after the last
-    assert route_violations(case("flow_5_2_route.json")) == 0
-    text = case("flow_5_2_route.json").replace('"detailedroute__route__drc_errors": 0',
+    assert route_violations(case("route")) == 0
+    text = case("route").replace('"detailedroute__route__drc_errors": 0',
                                                '"detailedroute__route__drc_errors": 7')
     assert route_violations(text) == 7
 
@@ -87,11 +115,11 @@ def test_broken_route_metrics_fail(text):
 
 def test_cells_and_area():
     # standard cells with well taps, not the 1493 fill cells
-    assert cell_figures(case("flow_6_report.json")) == (906, pytest.approx(6433.67))
+    assert cell_figures(case("report")) == (906, pytest.approx(6433.67))
 
 
 def test_cells_without_area_fail():
-    text = case("flow_6_report.json").replace('"finish__design__instance__area__stdcell"', '"area"')
+    text = case("report").replace('"finish__design__instance__area__stdcell"', '"area"')
     with pytest.raises(ReportError):
         cell_figures(text)
 
