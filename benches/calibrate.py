@@ -3,7 +3,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,18 +18,9 @@ RATIO = 305
 
 def model_search(params_path, folder, window=WINDOW, ratio=RATIO):
     """abelia_cal around the model from reset, under Icarus; returns the code it settles on."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    binary = folder / "search.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "sim/abelia_cal_model_search.sv"),
-                    str(ROOT / "rtl/abelia_cal.sv"), str(ROOT / "model/abelia_vco_model.sv")],
-                   check=True, capture_output=True, text=True)
-    result = subprocess.run(["vvp", "-n", str(binary.resolve()), f"+params={Path(params_path).resolve()}",
-                             f"+window={window}", f"+ratio={ratio}"], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / "search.log").write_text(output)
-    if result.returncode != 0 or "FATAL" in output:
-        raise model_fit.FitError(f"model search failed, see {folder / 'search.log'}")
+    sources = ("sim/abelia_cal_model_search.sv", "rtl/abelia_cal.sv", "model/abelia_vco_model.sv")
+    plusargs = (f"+params={Path(params_path).resolve()}", f"+window={window}", f"+ratio={ratio}")
+    output = model.run_icarus(folder, sources, plusargs=plusargs)
     figures = {}
     for name in ("code", "done", "error"):
         match = re.search(rf"^{name} = (\d+)$", output, re.MULTILINE)
@@ -53,7 +43,7 @@ def main():
         weight_error = model.bank_weight_error(params)
         _, log = model_fit.run_ngspice(directory, "transistor", model.vco_deck(header, netlist, (code,)))
         f_transistor, _ = model.parse_transistor(log, (code,))[code]
-    except (model_fit.FitError, subprocess.CalledProcessError, OSError) as problem:
+    except (model_fit.FitError, OSError) as problem:
         print(f"calibrate: {problem}", file=sys.stderr)
         return 1
 

@@ -12,67 +12,16 @@ import model_fit  # noqa: E402
 
 ROOT = model_fit.ROOT
 CODES = (0, 8, 16, 24, 31)
-SETTLED = 155e-9
-PERIODS = 40
 
 
 def vco_deck(header, netlist, codes):
-    """abelia_vco from enable, frequency and swing read after the tail's bypass has released."""
-    runs = " ".join(str(c) for c in codes)
-    return f"""abelia_vco: frequency and swing at codes {runs}
-.include {header}
-.include {netlist}
-.include {ROOT}/analog/abelia_vco.spice
-.include {ROOT}/benches/kick.spice
-
-.param code=0
-.param bit0={{code - 2*floor(code/2)}}
-.param bit1={{floor(code/2) - 2*floor(code/4)}}
-.param bit2={{floor(code/4) - 2*floor(code/8)}}
-.param bit3={{floor(code/8) - 2*floor(code/16)}}
-.param bit4={{floor(code/16) - 2*floor(code/32)}}
-.param enable_at=5n
-
-vsupply vdd 0 {{vdd}}
-iref vdd ibias 50u
-vrst rst_drive 0 {{vdd}}
-venable enable_drive 0 pwl(0 0 {{enable_at}} 0 {{enable_at+100p}} {{vdd}})
-rrst rst_drive rst_n 100
-renable enable_drive enable 100
-vcode0 code0_drive 0 {{bit0*vdd}}
-vcode1 code1_drive 0 {{bit1*vdd}}
-vcode2 code2_drive 0 {{bit2*vdd}}
-vcode3 code3_drive 0 {{bit3*vdd}}
-vcode4 code4_drive 0 {{bit4*vdd}}
-rcode0 code0_drive code0 100
-rcode1 code1_drive code1 100
-rcode2 code2_drive code2 100
-rcode3 code3_drive code3 100
-rcode4 code4_drive code4 100
-
-xvco vdd 0 ibias enable rst_n code0 code1 code2 code3 code4 out_p out_n div_out abelia_vco
-cload_p out_p 0 50f
-cload_n out_n 0 50f
-xkick xvco.tank_p xvco.tank_n abelia_kick delay={{enable_at}}
-
-.control
-foreach code {runs}
-  destroy all
-  alterparam code = $code
-  reset
-  save v(xvco.tank_p) v(xvco.tank_n)
-  tran 10p {SETTLED * 1e9 + 30:.0f}n 0 7p
-  let swing = v(xvco.tank_p) - v(xvco.tank_n)
-  meas tran first when swing=0 rise=1 td={SETTLED * 1e9:.0f}n
-  meas tran last when swing=0 rise={PERIODS + 1} td={SETTLED * 1e9:.0f}n
-  let f_hz = {PERIODS}/(last - first)
-  echo "transistor code $code"
-  print f_hz
-  fourier $&f_hz swing
-end
-.endc
-.end
-"""
+    """benches/vco_codes.sp at this corner, run at the given codes."""
+    text = (ROOT / "benches/vco_codes.sp").read_text()
+    line = "set codes = ( 0 8 16 24 31 )"
+    if text.count(line) != 1:
+        raise model_fit.FitError("benches/vco_codes.sp has no line that sets its codes")
+    text = text.replace(line, "set codes = ( " + " ".join(str(c) for c in codes) + " )")
+    return model_fit.corner_deck(text, header, netlist)
 
 
 def parse_transistor(log, codes):
@@ -90,19 +39,28 @@ def parse_transistor(log, codes):
     return results
 
 
-def model_table(params_path, folder):
-    """The SystemVerilog model's frequency and swing at every code, from Icarus."""
+def run_icarus(folder, sources, defines=(), plusargs=()):
+    """Compiles and runs a SystemVerilog top in Icarus, in its own folder; returns its output."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    binary = folder / "model_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", f'-DPARAMS="{Path(params_path).resolve()}"', "-o", str(binary),
-                    str(ROOT / "sim/abelia_vco_model_tb.sv"), str(ROOT / "model/abelia_vco_model.sv")],
-                   check=True, capture_output=True, text=True)
-    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    binary = folder / "sim.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", *(f"-D{d}" for d in defines), "-o", str(binary),
+                               *(str(ROOT / source) for source in sources)], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise model_fit.FitError(f"iverilog failed: {compiled.stderr.strip()}")
+    result = subprocess.run(["vvp", "-n", str(binary.resolve()), *plusargs], cwd=folder,
+                            capture_output=True, text=True)
     output = result.stdout + result.stderr
-    (folder / "model.log").write_text(output)
-    if result.returncode != 0 or "FATAL" in output or "ERROR" in output.upper():
-        raise model_fit.FitError(f"model run failed, see {folder / 'model.log'}")
+    (folder / "sim.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^\s*(FATAL|ERROR)\b", output, re.MULTILINE):
+        raise model_fit.FitError(f"simulation failed, see {folder / 'sim.log'}")
+    return output
+
+
+def model_table(params_path, folder):
+    """The SystemVerilog model's frequency and swing at every code, from Icarus."""
+    output = run_icarus(folder, ("sim/abelia_vco_model_tb.sv", "model/abelia_vco_model.sv"),
+                        defines=(f'PARAMS="{Path(params_path).resolve()}"',))
     table = {}
     for code in range(32):
         row = {}
@@ -135,7 +93,7 @@ def main():
         folder, log = model_fit.run_ngspice(directory, "transistor", vco_deck(header, netlist, CODES))
         transistor = parse_transistor(log, CODES)
         model = model_table(params_path, directory / "model")
-    except (model_fit.FitError, subprocess.CalledProcessError) as error:
+    except (model_fit.FitError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -35,7 +34,7 @@ def main(argv=None):
     try:
         directory, header, netlist, temp = model_fit.corner_files()
         deck = model_fit.corner_deck((model_fit.ROOT / options.deck).read_text(), header, netlist)
-        folder, log = model_fit.run_ngspice(directory, "transistor", deck)
+        folder, _ = model_fit.run_ngspice(directory, "transistor", deck)
         if search.main(["--ratio", str(options.ratio), "--window", str(options.window),
                         "--record", str(folder / "search_logic.txt")]) != 0:
             return 1
@@ -50,10 +49,6 @@ def main(argv=None):
         print(f"search: {problem}", file=sys.stderr)
         return 1
 
-    for name in ("f_final_ghz", "freq_error_mhz"):
-        match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
-        if match:
-            print(f"{name} = {float(match.group(1)):.6g}")
     errors = count_errors(records, table, options.window)
     for number, ((trial, count, _), error) in enumerate(zip(records, errors), start=1):
         print(f"model_count_w{number} = {model_count(table[trial]['f'], options.window):.3f}")

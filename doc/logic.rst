@@ -150,16 +150,16 @@ its own, for example at tt::
 
 which prints::
 
-    window 1: trial 16, count 300
-    window 2: trial 8, count 321
-    window 3: trial 12, count 311
-    window 4: trial 14, count 306
-    window 5: trial 15, count 303
-    code = 14
+    window 1: trial 16, count 287
+    window 2: trial 8, count 309
+    window 3: trial 12, count 298
+    window 4: trial 10, count 304
+    window 5: trial 9, count 306
+    code = 9
     done = 1
     error = 0
-    count = 303
-    freq_ghz = 2.444542
+    count = 306
+    freq_ghz = 2.451624
 
 freq_ghz is the model's frequency at the final code. The model takes its file
 as a parameter, so the top copies the +params file to
@@ -179,19 +179,18 @@ runs alone.
 =========================  ===========  =======  ================
 Figure                     Row          Limit    Measured
 =========================  ===========  =======  ================
-logic.failures             logic_bench  0        0 (2,252 checks)
+logic.failures             logic_bench  0        0 (2,255 checks)
 logic.unknown_outputs      logic_reset  0        0 (84 checks)
-logic.failures, >= fault   faults       above 0  61
+logic.failures, >= fault   faults       above 0  49
 =========================  ===========  =======  ================
 
-These come from ``make -s logic`` and ``signoff sim signoff/abelia.toml
-logic``, and the fault's from ``make -s logic`` on a copy of the tree under
-``build/`` with ``tests/faults/decision_ge.patch`` applied. The whole run takes
-about 5 s of one core, compilation included.
+The first two come from ``make -s logic`` on commit b5029c3's fitted
+parameter files, and the fault's from the faults of CI's run of ``make test``
+on a clean clone of commit a749d50, which hold the same files. The whole run
+takes about 5 s of one core, compilation included.
 
-With the present parameter files the searches at ratio 305 and a window of 64
-end at code 14 at tt, 10 at ss_cold and 17 at ff_hot. The three files are
-placeholders, copies of ``model_example.params`` with c0 moved so the band
-sits about 3% lower at ss_cold and 3% higher at ff_hot, until the model fit
-writes them. The bench takes every expectation from the model's output, so it
-needs no change when they are replaced.
+The parameter files are the model fit's at each corner
+(``tests/cases/model_*.params``, written by ``make model``). With them the
+searches at ratio 305 and a window of 64 end at code 9 at tt, 7 at ss_cold and
+10 at ff_hot. The bench takes every expectation from the model's output, so it
+needs no change when ``make model`` rewrites them.

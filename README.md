@@ -100,10 +100,11 @@ same figures with the pins, modes and curves.
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, with a 5% derate | >= 0 ns | 1.078, 0.525, 3.811, 0.140 | | | OpenROAD flow |
 
 The power row is the transistors' figure. The calibration logic adds about
-0.43 mW at tt by the flow's estimate (`doc/flow.rst`), so the macro draws
-about 8.1 mW while it calibrates. With enable low and ibias present the macro
-draws 2.06 mA at tt (standby, printed by the power bench). The flow places 906
-cells in 6,434 um2.
+0.43 mW at tt by the flow's estimate (OpenSTA's report_power on the routed
+logic, `doc/flow.rst`, flow bench of the same run), so the macro draws about
+8.1 mW while it calibrates. With enable low and ibias present the macro draws
+2.06 mA at tt (standby, printed by the power bench of the same run, extracted
+core and bank). The flow places 906 cells in 6,434 um2.
 
 The project adds rows of its own:
 
@@ -130,14 +131,16 @@ planted fault reruns the shorter bench.
 
 The settle bench prints the frequency drift from 150 ns to 1 us after enable
 beside tail_settle: -0.011% at tt, -0.037% at ss_cold and -0.001% at ff_hot, at
-code 0, the worse code (clean clone of commit c670d9f). Four planted faults are
+code 0, the worse code (extracted core and bank, CI run of a clean clone of
+commit c670d9f). Four planted faults are
 caught: a one-shot resistor typed a tenth of its length (tail_bypass_length),
 the bank's tank buses drawn 4 um wide over every column (bank_off_capacitance),
 bit 4 of the bank one unit short in schematic and floor plan
-(model_bank_weights, 3.42% at tt in a by-hand run of the patched copy) and the
-search's decision taken with >= (logic_bench, 61 failed checks). The drawn core
-is 1,186 um2 and the bank 24,207 um2, and Magic extracts 240 fF and 2,581 fF of
-wiring in them.
+(model_bank_weights, 3.40 to 3.43% in CI's run of a749d50) and the search's
+decision taken with >= (logic_bench, 49 failed checks, same run). The drawn core
+is 1,186 um2 and the bank 24,207 um2 (layout configuration, same run), and
+Magic extracts 240 fF and 2,581 fF of wiring in them (`make extract`, same
+run).
 
 The crossings, the supply ramps and the 200-sample mismatch run are outside CI
 and are recorded in `doc/corners.rst`.
