@@ -145,17 +145,15 @@ run).
 The crossings, the supply ramps and the 200-sample mismatch run are outside CI
 and are recorded in `doc/corners.rst`.
 
-CI took 3,847 s (64 minutes) on 8 cores. selfcal, the whole circuit from reset
-with the 64-cycle window (11 us), took 40.5 minutes of one core and started
-12 minutes into the run, once the 30 carries samples ahead of it had slots.
-The planted faults ran after the rows and took 11 minutes, most of it the
-bank fault's re-extraction and its bench. That bench is now the calibrate
-bench: in `signoff run signoff/abelia.toml --only faults` on commit b5029c3 the
-four faults ran in 6 minutes and all were caught (model_bank_weights 3.40 to
-3.43% on the faulted bank); the whole clean-copy run that the tool starts
-after them was stopped there. The layout
-configuration ran beside the macro's and took 11 minutes. All benches together
-used about 250 minutes of CPU.
+CI took 3,847 s (64 minutes) on 8 cores for commit a749d50, with the bank
+fault on the model bench (faults 11 minutes after the rows). For commit a8d3aeb,
+with that fault on the calibrate bench, CI's run on a clean clone took 3,265 s
+(54 minutes), both configurations again ended SIGNOFF PASS, and the four faults
+took 6.4 minutes. In that run selfcal, the whole circuit from reset with the
+64-cycle window (11 us), took 36.3 minutes of one core and started 12
+minutes into the run, once the 30 carries samples ahead of it had slots. The
+layout configuration ran beside the macro's and took 11 minutes. All benches
+together use about 250 minutes of CPU.
 
 ## Commands
 
