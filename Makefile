@@ -88,11 +88,13 @@ pictures: layout
 	  klayout -zz -r layout/snapshot.py -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
 	done
 
-# netlists of the drawn cells with their wiring capacitance, in build/extracted
+# netlists of the drawn cells with their wiring capacitance, in build/extracted; the reduced ones
+# also carry the layout script's estimate of the contact, via and bus resistance
 extract: layout
 	signoff extract signoff/abelia_layout.toml
 	for cell in abelia_core abelia_bank; do \
-	  $(PYTHON) layout/reduce_extracted.py build/extracted/$$cell.spice build/extracted/$$cell.reduced.spice || exit 1; \
+	  $(PYTHON) layout/reduce_extracted.py build/extracted/$$cell.spice build/extracted/$$cell.reduced.spice \
+	    --series build/layout/$$cell.resistance || exit 1; \
 	done
 
 # the model's fit and its agreement with the transistors at the three corners; each corner's

@@ -46,6 +46,11 @@ LAYERS = {
 LABEL_PURPOSE = 5
 GRID = 0.005
 
+# Magic's SKY130 resistances (its technology file's extract section): ohm a cut, ohm a square
+CUT_OHM = {"licon_ndiff": 185.0, "licon_pdiff": 585.0, "licon_poly": 152.0, "mcon": 9.3,
+           "via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
+SHEET_OHM = {"poly": 48.2, "li": 12.8, "met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.029}
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
@@ -88,6 +93,7 @@ class Drawing:
             for j in range(ny):
                 self.box(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
         self.last_cuts = (sx, sy, snap(sx + (nx - 1) * pitch + size), snap(sy + (ny - 1) * pitch + size))
+        self.last_count = nx * ny
         return nx * ny
 
     def via(self, number, x1, y1, x2, y2):
@@ -95,9 +101,10 @@ class Drawing:
         size, space, lower, upper = {
             1: (0.15, 0.17, 0.085, 0.085), 2: (0.20, 0.20, 0.085, 0.065),
             3: (0.20, 0.20, 0.09, 0.065), 4: (0.80, 0.80, 0.19, 0.31)}[number]
-        self.cuts(f"via{number}" if number > 1 else "via1", x1, y1, x2, y2, size, space)
+        count = self.cuts(f"via{number}" if number > 1 else "via1", x1, y1, x2, y2, size, space)
         self.box(f"met{number}", x1 - lower, y1 - lower, x2 + lower, y2 + lower)
         self.box(f"met{number + 1}", x1 - upper, y1 - upper, x2 + upper, y2 + upper)
+        return count
 
 
 # Devices
@@ -134,21 +141,21 @@ def finger_row(draw, model, x0, y0, width, length, count, gate_below=0.2, gate_a
         draw.box("nwell", x0 - 0.18, y0 - 0.18, row.x1 + 0.18, row.top + 0.18)
     for x in row.gates:
         draw.box("poly", x - length / 2, y0 - gate_below, x + length / 2, row.top + gate_above)
-    for x in row.strips:
-        strip_contacts(draw, x, y0, row.top)
+    row.contacts = [strip_contacts(draw, x, y0, row.top) for x in row.strips]
     return row
 
 
 def strip_contacts(draw, x, y0, y1):
-    """licon column, li, mcon column and a 0.26 um met1 strip on one diffusion strip."""
+    """licon column, li, mcon column and a 0.26 um met1 strip on one diffusion strip; returns the cut counts."""
     low, high = y0 + 0.06, y1 - 0.06
     count = draw.cuts("licon", x - 0.085, low, x + 0.085, high, 0.17, 0.17)
     span = (count - 1) * 0.34 + 0.17
     start = snap((low + high - span) / 2)
     draw.box("li", x - 0.085, start - 0.08, x + 0.085, start + span + 0.08)
-    draw.cuts("mcon", x - 0.085, start, x + 0.085, start + span, 0.17, 0.19)
+    vias = draw.cuts("mcon", x - 0.085, start, x + 0.085, start + span, 0.17, 0.19)
     _, first, _, last = draw.last_cuts
     draw.box("met1", x - 0.13, min(low, first - 0.06), x + 0.13, max(high, last + 0.06))
+    return {"licon": count, "mcon": vias}
 
 
 def poly_contact(draw, x, y):
@@ -257,6 +264,18 @@ def pair_row(draw, model, y0, finger_w, length, groups, flip):
     return row, found
 
 
+def gate_contacts(ends):
+    """Contacts of one device's gate in parallel, ohm; ends holds (licon, mcon, via1) of each strap end."""
+    return 1 / sum(1 / (CUT_OHM["licon_poly"] / licon + CUT_OHM["mcon"] / mcon + CUT_OHM["via1"] / via1)
+                   for licon, mcon, via1 in ends)
+
+
+def gate_poly(finger_w, length, fingers, both_ends):
+    """Distributed poly of one device's fingers in parallel, ohm: a third of a finger fed at one end,
+    a twelfth fed at both."""
+    return SHEET_OHM["poly"] * finger_w / length / (12 if both_ends else 3) / fingers
+
+
 def core(draw, groups_n, groups_p):
     """abelia_core: nmos row at the bottom, pmos row at the top, the gate buses between them."""
     n_bottom = 3.0
@@ -282,6 +301,7 @@ def core(draw, groups_n, groups_p):
         ("p", "source"): (p_top + 0.8, p_top + 2.3),
     }
     spans = {"n": (nrow.x0 - 0.5, nrow.x1 + 0.5), "p": (prow.x0 - 0.5, prow.x1 + 0.5)}
+    gate_ends = {}
     for (side, name), (low, high) in buses.items():
         draw.box("met2", spans[side][0], low, spans[side][1], high)
 
@@ -291,7 +311,8 @@ def core(draw, groups_n, groups_p):
             low, high = buses[side, "drain_p" if role == "A" else "drain_n"]
             x = row.strips[drain]
             draw.via(1, x - 0.075, low + 0.1, x + 0.075, high - 0.1)
-        # Gate pads to their bus: A is gated by tank_n, B by tank_p
+        # Gate pads to their bus: A is gated by tank_n, B by tank_p. Each pad holds one licon and one mcon.
+        ends = {"A": [], "B": []}
         for role, drain, pad in pairs:
             low, high = buses[side, "gate_n" if role == "A" else "gate_p"]
             x = row.strips[drain]
@@ -299,7 +320,8 @@ def core(draw, groups_n, groups_p):
                 draw.box("met1", x - 0.13, pad[1], x + 0.13, high)
             else:
                 draw.box("met1", x - 0.13, low, x + 0.13, pad[3])
-            draw.via(1, x - 0.075, low + 0.1, x + 0.075, high - 0.1)
+            ends[role].append((1, 1, draw.via(1, x - 0.075, low + 0.1, x + 0.075, high - 0.1)))
+        gate_ends[side] = max(ends.values(), key=lambda each: gate_contacts(each))
         # Sources (and the strips beside the dummies) out to the source bus
         low, high = buses[side, "source"]
         drains = {drain for _, drain, _ in pairs}
@@ -353,6 +375,17 @@ def core(draw, groups_n, groups_p):
     draw.label("met2", "tail", 0, sum(buses["n", "source"]) / 2)
     draw.label("met2", "vdd", 0, sum(buses["p", "source"]) / 2)
     draw.label("met1", "vss", 0, n_bottom - 2.795)
+
+    # Gate resistance of one device of each pair, fed at one end of its fingers
+    series = {}
+    for side, model, finger_w, length, groups in (("n", "nfet_01v8_lvt", CORE_N_FINGER_W, CORE_N_L, groups_n),
+                                                   ("p", "pfet_01v8_lvt", CORE_P_FINGER_W, CORE_P_L, groups_p)):
+        contacts = gate_contacts(gate_ends[side])
+        poly = gate_poly(finger_w, length, 4 * groups, both_ends=False)
+        series[f"contacts_{model}"] = contacts
+        series[f"poly_{model}"] = poly
+        series[f"gate.sky130_fd_pr__{model}"] = contacts + poly
+    return series
 
 
 # Bank unit
@@ -438,6 +471,34 @@ def ring_unit(layout, name, geometry):
     return draw
 
 
+def strip_shares(fingers):
+    """Share of the switch's current that each diffusion strip carries, strips 0 to fingers."""
+    return [sum(0 <= finger < fingers for finger in (strip - 1, strip)) / fingers for strip in range(fingers + 1)]
+
+
+def plate_series(row, net, straps, via_x):
+    """Series resistance from one plate's via2 to the switch channel, ohm, by part.
+
+    Each strip's contact stack is weighed by the square of its share of the current, so the parts
+    add up to the loss of the whole path.
+    """
+    first = 0 if net == "p" else 1
+    shares = strip_shares(len(row.gates))
+    parts = dict.fromkeys(("licon", "mcon", "via1", "straps", "via2"), 0.0)
+    for strip in range(first, len(row.strips), 2):
+        weight = shares[strip] ** 2
+        contacts = row.contacts[strip]
+        via1 = sum(strap["via1"][(strip - first) // 2] for strap in straps)
+        strap = 1 / sum(strap["width"] / (SHEET_OHM["met2"] * max(abs(row.strips[strip] - via_x), strap["width"]))
+                        for strap in straps)
+        parts["licon"] += weight * CUT_OHM["licon_ndiff"] / contacts["licon"]
+        parts["mcon"] += weight * CUT_OHM["mcon"] / contacts["mcon"]
+        parts["via1"] += weight * CUT_OHM["via1"] / via1
+        parts["straps"] += weight * strap
+    parts["via2"] = CUT_OHM["via2"] / sum(strap["via2"] for strap in straps)
+    return parts
+
+
 def bank_unit(layout, name, geometry, bit):
     """One unit: MIM, switch, MIM and the two bias resistors over its own slice of the channel.
 
@@ -481,17 +542,22 @@ def bank_unit(layout, name, geometry, bit):
         outer = inner + sign * g.side
         x1, x2 = sorted((inner, outer))
         tops[net] = mim(draw, x1, capm_low, g.side)
+        top_cuts = {"via3": draw.last_count}
         draw.box("met3", min(x1 - 0.2, cx + sign * 0.6), plate_low, max(x2 + 0.2, cx + sign * 0.6), plate_high)
 
     # Straps p n p n from the top join the strips of each node and reach the plates
     via_x = {"p": cx - 0.765, "n": cx + 0.765}
+    straps = {"p": [], "n": []}
     for fraction, net in ((0.375, "p"), (0.125, "n"), (-0.125, "p"), (-0.375, "n")):
         y = snap(g.switch_y + g.finger / 2 + fraction * g.finger)
         xs = nodes[net] + [via_x[net]]
         draw.box("met2", min(xs) - 0.185, y - 0.2, max(xs) + 0.185, y + 0.2)
-        for x in nodes[net]:
-            draw.via(1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-        draw.via(2, via_x[net] - 0.1, y - 0.1, via_x[net] + 0.1, y + 0.1)
+        via1 = [draw.via(1, x - 0.075, y - 0.075, x + 0.075, y + 0.075) for x in nodes[net]]
+        straps[net].append({"width": 0.4, "via1": via1,
+                            "via2": draw.via(2, via_x[net] - 0.1, y - 0.1, via_x[net] + 0.1, y + 0.1)})
+    if not dummy:
+        draw.series = max((plate_series(row, net, straps[net], via_x[net]) for net in ("p", "n")),
+                          key=lambda parts: sum(parts.values()))
 
     # Bias resistors: bar 1 next to the switch, jumpers alternately below and above
     body_low = g.res_bottom + HEAD
@@ -542,7 +608,9 @@ def bank_unit(layout, name, geometry, bit):
         for net in ("p", "n"):
             x1, y1, x2, y2 = tops[net]
             xm, ym = (x1 + x2) / 2, (y1 + y2) / 2
-            draw.via(4, xm - 0.4, ym - 1.2, xm + 0.4, ym + 1.2)
+            top_cuts[f"via4_{net}"] = draw.via(4, xm - 0.4, ym - 1.2, xm + 0.4, ym + 1.2)
+        draw.series["via3"] = CUT_OHM["via3"] / top_cuts["via3"]
+        draw.series["via4"] = CUT_OHM["via4"] / min(top_cuts["via4_p"], top_cuts["via4_n"])
     return draw
 
 
@@ -564,6 +632,12 @@ def line_via(draw, x, y):
     draw.box("met3", x - 0.25, y - 0.165, x + 0.25, y + 0.165)
 
 
+def bus_share(segments, units):
+    """Series resistance that stands for a bus tree in each of its units, ohm: the tree's loss with
+    every unit drawing the same current, sum of R n^2 over its segments (R, n units beyond), over units."""
+    return sum(ohm * beyond ** 2 for ohm, beyond in segments) / units
+
+
 def bank_array(layout, draw, geometry):
     """The 4 by 8 units inside a ring of dummies, their tank buses and the spine that joins the channels.
 
@@ -571,6 +645,7 @@ def bank_array(layout, draw, geometry):
     """
     g = geometry
     cells = {bit: bank_unit(layout, f"bank_unit_b{bit}", g, bit) for bit in range(5)}
+    draw.unit_series = cells[0].series
     cells[None] = bank_unit(layout, "bank_unit_spare", g, None)
     cells["ring"] = ring_unit(layout, "bank_unit_ring", g)
     rows, columns = len(BANK_MAP) + 2, len(BANK_MAP[0]) + 2
@@ -611,6 +686,30 @@ def bank_array(layout, draw, geometry):
     for net, (low, high) in headers.items():
         draw.box("met5", g.pitch_x, low, width - g.pitch_x, high)
         draw.label("met5", net, width / 2, (low + high) / 2)
+
+    # Bus resistance of one unit, fed at the header's label, met5 1.6 um wide over each column
+    units = {column: [row for row in range(1, rows - 1) if BANK_MAP[rows - 2 - row][column - 1] != "S"]
+             for column in range(1, columns - 1)}
+    shares = []
+    for net, (low, high) in headers.items():
+        feed = ((width / 2, (low + high) / 2))
+        columns_at, segments = [], []
+        for column, column_rows in units.items():
+            sign = -1 if net == "tank_p" else 1
+            sign = -sign if column % 2 else sign
+            x = column * g.pitch_x + g.centre + sign * (g.capm_inner + g.side / 2)
+            plates = sorted((abs(row * g.pitch_y + sum(g.plate) / 2 - feed[1]) for row in column_rows))
+            along = [plates[0]] + [b - a for a, b in zip(plates, plates[1:])]
+            segments += [(SHEET_OHM["met5"] * length / 1.6, len(plates) - k) for k, length in enumerate(along)]
+            columns_at.append((x, len(plates)))
+        for side in (-1, 1):
+            reached = sorted(((side * (x - feed[0]), count) for x, count in columns_at if side * (x - feed[0]) > 0))
+            ends = [0.0] + [distance for distance, _ in reached]
+            for k in range(len(reached)):
+                beyond = sum(count for _, count in reached[k:])
+                segments.append((SHEET_OHM["met5"] * (ends[k + 1] - ends[k]) / (high - low), beyond))
+        shares.append(bus_share(segments, sum(len(rows_) for rows_ in units.values())))
+    draw.bus_ohm = max(shares)
 
     # Channel lines run on into the spine; each spine line picks up its own line in every row
     left = spine_x(SPINE_ORDER[-1]) - 0.5
@@ -798,6 +897,11 @@ def bank(layout, geometry):
     y0 = -6.0 - (P_RAIL + 0.8)
     spine_top = (len(BANK_MAP) + 1) * geometry.pitch_y + line_centre(len(LINE_NAMES) - 1) + 0.2
     periphery(draw, 0.0, y0, spine_top)
+
+    # One plate's series resistance: channel side below the MIM, tank side above it
+    parts = dict(draw.unit_series, buses=draw.bus_ohm)
+    draw.series = dict(parts, mim_bottom=sum(parts[key] for key in ("licon", "mcon", "via1", "straps", "via2")),
+                       mim_top=sum(parts[key] for key in ("via3", "via4", "buses")))
     return draw
 
 
@@ -808,6 +912,17 @@ def write(layout, cell, path):
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     layout.write(str(path), options)
+
+
+def write_series(path, cell, parts, about):
+    """Prints the estimate and writes it as 'name ohms' lines for layout/reduce_extracted.py."""
+    lines = [f"# {cell}: {about}, ohm", "# from the drawn cut counts and Magic's per-cut figures (layout/draw_core.py)"]
+    lines += [f"{name} {value:.4f}" for name, value in parts.items()]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    print(f"{cell}: {about}")
+    for name, value in parts.items():
+        print(f"  {name:34s} {value:8.3f} ohm")
 
 
 def probe_unit(layout, geometry):
@@ -853,12 +968,17 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     draw = Drawing(layout, "abelia_core")
-    core(draw, CORE_N_FINGERS // 4, CORE_P_FINGERS // 4)
+    series = core(draw, CORE_N_FINGERS // 4, CORE_P_FINGERS // 4)
     write(layout, draw, out / "abelia_core.gds")
+    write_series(out / "abelia_core.resistance", "abelia_core", series,
+                 "gate resistance of one device of each pair, from the tank bus to its channel")
 
     layout = db.Layout()
     layout.dbu = 0.001
-    write(layout, bank(layout, geometry), out / "abelia_bank.gds")
+    draw = bank(layout, geometry)
+    write(layout, draw, out / "abelia_bank.gds")
+    write_series(out / "abelia_bank.resistance", "abelia_bank", draw.series,
+                 "series resistance of one bank unit's plate, from the tank port to the switch channel")
 
 
 if __name__ == "__main__":

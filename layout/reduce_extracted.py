@@ -227,7 +227,74 @@ def reduce(ports, devices, capacitors, segments=3, ground_below=1e-15, ground="v
     return resistors + transistors + mims, coupling
 
 
-def write(path, name, ports, devices, coupling, source):
+def read_series(path):
+    """The layout script's series-resistance estimate: 'name ohms' lines, comments after '#'."""
+    try:
+        text = Path(path).read_text()
+    except OSError as problem:
+        raise NetlistError(f"cannot read {path}: {problem}") from problem
+    values = {}
+    for number_, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        where = f"{path}:{number_}"
+        if len(fields) != 2:
+            raise NetlistError(f"{where}: expected 'name ohms', found {line!r}")
+        if fields[0] in values:
+            raise NetlistError(f"{where}: {fields[0]} given twice")
+        value = number(fields[1], where)
+        if value < 0:
+            raise NetlistError(f"{where}: {fields[0]} is negative")
+        values[fields[0]] = value
+    return values
+
+
+def lump(ports, devices, series, ground="vss"):
+    """Resistors in series with the terminals that the estimate names, since Magic's extraction holds none.
+
+    mim_top and mim_bottom go between a MIM and its nets wherever its top plate is a port other than the
+    ground; gate.MODEL goes into the gate of every transistor of that model whose gate is a port.
+    Returns the devices with the new inner nodes and the resistors (a, b, ohms).
+    """
+    wanted = {key: value for key, value in series.items() if key in ("mim_top", "mim_bottom") or key.startswith("gate.")}
+    if not wanted:
+        raise NetlistError("the estimate names no terminal to lump (mim_top, mim_bottom or gate.MODEL)")
+    used = set()
+    result, resistors = [], []
+    for device in devices:
+        nodes = list(device.nodes)
+        if kind(device) == "cap" and nodes[0] in ports and nodes[0] != ground and ground not in nodes:
+            for index, key in ((0, "mim_top"), (1, "mim_bottom")):
+                if key in wanted:
+                    inner = f"lump{len(resistors) + 1}"
+                    resistors.append((nodes[index], inner, wanted[key]))
+                    nodes[index] = inner
+                    used.add(key)
+        key = f"gate.{device.model}"
+        if kind(device) == "mos" and key in wanted and nodes[1] in ports:
+            inner = f"lump{len(resistors) + 1}"
+            resistors.append((nodes[1], inner, wanted[key]))
+            nodes[1] = inner
+            used.add(key)
+        result.append(device._replace(nodes=nodes))
+    if unused := sorted(set(wanted) - used):
+        raise NetlistError(f"no device takes {', '.join(unused)}")
+    return result, resistors
+
+
+def port_capacitance(ports, capacitors, ground="vss"):
+    """Every wiring capacitance that touches each port but the ground, in F."""
+    totals = dict.fromkeys((port for port in ports if port != ground), 0.0)
+    for a, b, value in capacitors:
+        for node in {a, b}:
+            if node in totals:
+                totals[node] += value
+    return totals
+
+
+def write(path, name, ports, devices, coupling, source, resistors=()):
     counters = collections.Counter()
     lines = [f"* {name}, from Magic's extraction ({source}) by layout/reduce_extracted.py",
              f".subckt {name} {' '.join(ports)}"]
@@ -239,6 +306,11 @@ def write(path, name, ports, devices, coupling, source):
     for (a, b), value in sorted(coupling.items()):
         counters["w"] += 1
         lines.append(f"Cw{counters['w']} {a} {b} {value:.6g}")
+    if resistors:
+        lines.append("* series resistance estimated from the drawn cut counts; the extraction has none")
+    for a, b, value in resistors:
+        counters["s"] += 1
+        lines.append(f"Rs{counters['s']} {a} {b} {value:.6g}")
     lines.append(f".ends {name}")
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -251,6 +323,7 @@ def main(argv=None):
     parser.add_argument("--ground-below", type=float, default=1e-15,
                         help="coupling capacitors under this go to ground at both ends, F")
     parser.add_argument("--ground", default="vss")
+    parser.add_argument("--series", help="the layout script's series-resistance estimate, lumped at its terminals")
     options = parser.parse_args(argv)
     try:
         if options.segments < 1:
@@ -258,7 +331,10 @@ def main(argv=None):
         name, ports, devices, capacitors = read(options.source)
         reduced, coupling = reduce(ports, devices, capacitors, options.segments,
                                    options.ground_below, options.ground)
-        write(options.output, name, ports, reduced, coupling, Path(options.source).name)
+        resistors = []
+        if options.series:
+            reduced, resistors = lump(ports, reduced, read_series(options.series), options.ground)
+        write(options.output, name, ports, reduced, coupling, Path(options.source).name, resistors)
     except NetlistError as problem:
         print(f"reduce_extracted: {problem}", file=sys.stderr)
         return 1
@@ -267,6 +343,10 @@ def main(argv=None):
     print(f"{name}: {len(devices)} devices and {len(capacitors)} capacitors to {len(reduced)} and "
           f"{len(coupling)}; {before * 1e15:.1f} fF of wiring, {after * 1e15:.1f} fF counted to ground "
           f"at both ends")
+    totals = port_capacitance(ports, capacitors, options.ground)
+    print(f"{name}: wiring on each port, " + ", ".join(f"{port} {value * 1e15:.1f} fF" for port, value in totals.items()))
+    if resistors:
+        print(f"{name}: {len(resistors)} series resistors lumped from {options.series}")
     return 0
 
 

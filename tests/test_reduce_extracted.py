@@ -97,3 +97,80 @@ def test_missing_file_fails(tmp_path):
                              str(tmp_path / "none.spice"), str(tmp_path / "out.spice")],
                             capture_output=True, text=True)
     assert result.returncode == 1
+
+
+# Series resistance lumped from the layout script's estimate
+
+SERIES = "# estimate\nlicon 5.4\nmim_top 1.5\nmim_bottom 4  # plate to channel\ngate.sky130_fd_pr__nfet_01v8 7\n"
+
+
+def lumped(tmp_path, text=SERIES):
+    estimate = tmp_path / "block.resistance"
+    estimate.write_text(text)
+    name, ports, devices, capacitors = reducer.read(CASE)
+    devices, _ = reducer.reduce(ports, devices, capacitors)
+    return reducer.lump(ports, devices, reducer.read_series(estimate))
+
+
+def test_mim_gets_its_top_and_bottom_resistance_on_the_right_ends(tmp_path):
+    devices, resistors = lumped(tmp_path)
+    mim = [device for device in devices if reducer.kind(device) == "cap"][0]
+    top, bottom = mim.nodes
+    assert ("p", top, 1.5) in resistors
+    assert ("a", bottom, 4) in resistors
+
+
+def test_gate_resistance_goes_into_the_gate_of_that_model(tmp_path):
+    devices, resistors = lumped(tmp_path)
+    transistor = [device for device in devices if reducer.kind(device) == "mos"][0]
+    assert transistor.nodes[0] in ("p", "q") and transistor.nodes[2] in ("p", "q")
+    assert ("g", transistor.nodes[1], 7) in resistors
+    assert len(resistors) == 3
+
+
+def test_lumped_netlist_carries_the_resistors(tmp_path):
+    estimate = tmp_path / "block.resistance"
+    estimate.write_text(SERIES)
+    output = tmp_path / "out.spice"
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "reduce_extracted.py"), str(CASE),
+                             str(output), "--series", str(estimate)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = [line.split() for line in output.read_text().splitlines() if line.startswith("Rs")]
+    assert sorted((line[1], float(line[3])) for line in lines) == [("a", 4.0), ("g", 7.0), ("p", 1.5)]
+
+
+def test_port_capacitance_sums_every_capacitor_on_the_port():
+    _, ports, _, capacitors = reducer.read(CASE)
+    totals = reducer.port_capacitance(ports, capacitors)
+    assert "vss" not in totals
+    assert totals["p"] == pytest.approx(2.5e-15)
+    assert totals["a"] == pytest.approx(2e-15)
+    assert totals["q"] == pytest.approx(0.5e-15)
+    assert totals["b"] == 0
+
+
+@pytest.mark.parametrize("text", [
+    SERIES.replace("mim_top 1.5", "mim_top 1.5 ohm"),
+    SERIES.replace("mim_top 1.5", "mim_top x"),
+    SERIES.replace("mim_top 1.5", "mim_top -1.5"),
+    SERIES + "mim_top 2\n",
+    SERIES + "gate.sky130_fd_pr__pfet_01v8 3\n",
+    "licon 5.4\n",
+    "",
+])
+def test_garbled_or_unusable_estimate_fails(tmp_path, text):
+    estimate = tmp_path / "block.resistance"
+    estimate.write_text(text)
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "reduce_extracted.py"), str(CASE),
+                             str(tmp_path / "out.spice"), "--series", str(estimate)],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "reduce_extracted:" in result.stderr
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_missing_estimate_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "reduce_extracted.py"), str(CASE),
+                             str(tmp_path / "out.spice"), "--series", str(tmp_path / "none.resistance")],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
