@@ -39,8 +39,8 @@ def parse_transistor(log, codes):
     return results
 
 
-def run_icarus(folder, sources, defines=(), plusargs=()):
-    """Compiles and runs a SystemVerilog top in Icarus, in its own folder; returns its output."""
+def compile_icarus(folder, sources, defines=()):
+    """Compiles a SystemVerilog top in Icarus into its own folder; returns the binary."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "sim.vvp"
@@ -48,13 +48,24 @@ def run_icarus(folder, sources, defines=(), plusargs=()):
                                *(str(ROOT / source) for source in sources)], capture_output=True, text=True)
     if compiled.returncode != 0:
         raise model_fit.FitError(f"iverilog failed: {compiled.stderr.strip()}")
-    result = subprocess.run(["vvp", "-n", str(binary.resolve()), *plusargs], cwd=folder,
+    return binary
+
+
+def run_vvp(binary, plusargs=(), log="sim.log"):
+    """Runs a compiled top in its folder; returns its output."""
+    folder = Path(binary).parent
+    result = subprocess.run(["vvp", "-n", str(Path(binary).resolve()), *plusargs], cwd=folder,
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
-    (folder / "sim.log").write_text(output)
+    (folder / log).write_text(output)
     if result.returncode != 0 or re.search(r"^\s*(FATAL|ERROR)\b", output, re.MULTILINE):
-        raise model_fit.FitError(f"simulation failed, see {folder / 'sim.log'}")
+        raise model_fit.FitError(f"simulation failed, see {folder / log}")
     return output
+
+
+def run_icarus(folder, sources, defines=(), plusargs=()):
+    """Compiles and runs a SystemVerilog top in Icarus, in its own folder; returns its output."""
+    return run_vvp(compile_icarus(folder, sources, defines), plusargs)
 
 
 def model_table(params_path, folder):

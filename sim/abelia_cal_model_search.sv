@@ -9,6 +9,8 @@
 
 module abelia_cal_model_search;
 
+  // The reference's half period may be moved (+ref_half_ps=N) to sweep the target between steps
+  // of the ratio pin.
   localparam int HALF_PERIOD_PS = 15625;
 
   // The model takes its file as a parameter, so we copy +params into the staged file from a
@@ -44,7 +46,9 @@ module abelia_cal_model_search;
   logic [9:0]  count;
   real         freq_hz, amplitude_v;
 
-  always #HALF_PERIOD_PS ref_clk = ~ref_clk;
+  int half_period_ps = $test$plusargs("ref_half_ps=") ? number_plusarg("ref_half_ps", 99999) : HALF_PERIOD_PS;
+
+  always #(half_period_ps) ref_clk = ~ref_clk;
 
   abelia_cal cal (
     .ref_clk (ref_clk),

@@ -1,0 +1,85 @@
+"""The calibrate bench's search sweep: targets, worst error and the step near 2.44 GHz."""
+
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import calibrate  # noqa: E402
+import model  # noqa: E402
+from model_fit import FitError  # noqa: E402
+
+TABLE = {0: 2.50e9, 1: 2.47e9, 2: 2.43e9}
+
+
+def test_ratio_305_is_2440_mhz_and_a_shorter_reference_period_raises_the_target():
+    assert calibrate.target_hz(305) == pytest.approx(2.44e9, abs=1)
+    steps = [calibrate.target_hz(305, half) - 2.44e9 for half in calibrate.HALF_PERIODS_PS]
+    assert steps[0] == 0
+    assert all(1.5e6 < high - low < 2.5e6 for low, high in zip(steps, steps[1:]))
+
+
+def test_sweep_covers_the_table_in_steps_of_about_2_mhz():
+    targets = sorted(calibrate.target_hz(ratio, half) for ratio, half in calibrate.sweep(TABLE))
+    assert min(targets) >= 2.43e9 and max(targets) <= 2.50e9
+    assert targets[0] - 2.43e9 < 2.5e6 and 2.50e9 - targets[-1] < 2.5e6
+    assert max(high - low for low, high in zip(targets, targets[1:])) < 2.5e6
+
+
+@pytest.mark.parametrize("picks", [
+    {2.455e9: 0, 2.46e9: 1, 2.44e9: 2},
+    {2.44e9: 2, 2.46e9: 1, 2.455e9: 0},
+])
+def test_worst_error_is_the_largest_distance_in_either_order(picks):
+    error, target = calibrate.worst_search_error(TABLE, picks)
+    assert error == pytest.approx(45e6)
+    assert target == 2.455e9
+
+
+def test_error_below_the_target_counts_as_much_as_above():
+    error, target = calibrate.worst_search_error(TABLE, {2.45e9: 2, 2.48e9: 0})
+    assert error == pytest.approx(20e6) and target == 2.45e9
+
+
+@pytest.mark.parametrize("picks", [{}, {2.44e9: 5}])
+def test_sweep_with_no_pick_or_an_unknown_code_fails(picks):
+    with pytest.raises(FitError):
+        calibrate.worst_search_error(TABLE, picks)
+
+
+def test_step_near_the_target_is_between_the_codes_either_side():
+    assert calibrate.step_near(TABLE, 2.44e9) == pytest.approx(40e6)
+    assert calibrate.step_near(TABLE, 2.48e9) == pytest.approx(30e6)
+
+
+@pytest.mark.parametrize("table, target", [
+    (TABLE, 2.60e9),
+    (TABLE, 2.40e9),
+    ({0: 2.50e9, 1: 2.51e9, 2: 2.43e9}, 2.44e9),
+])
+def test_step_outside_the_band_or_on_a_rising_table_fails(table, target):
+    with pytest.raises(FitError):
+        calibrate.step_near(table, target)
+
+
+@pytest.fixture(scope="module")
+def search_top(tmp_path_factory):
+    return model.compile_icarus(tmp_path_factory.mktemp("search"), calibrate.SOURCES)
+
+
+def test_model_search_at_2440_mhz_picks_code_9_at_tt(search_top):
+    assert calibrate.model_search(search_top, ROOT / "tests/cases/model_tt.params") == 9
+
+
+def test_model_search_with_a_raised_target_picks_a_lower_code(search_top):
+    high = calibrate.model_search(search_top, ROOT / "tests/cases/model_tt.params", ratio=315)
+    assert high < 9
+
+
+def test_model_search_on_a_garbled_parameter_file_fails(search_top, tmp_path):
+    garbled = tmp_path / "garbled.params"
+    garbled.write_text((ROOT / "tests/cases/model_tt.params").read_text().replace("e-", "x-", 1))
+    with pytest.raises(FitError):
+        calibrate.model_search(search_top, garbled)
