@@ -1,9 +1,11 @@
 """Draws abelia_core and abelia_bank from SKY130 layers with klayout.db and writes build/layout/CELL.gds."""
 
 import argparse
+import collections
 from pathlib import Path
 
 import klayout.db as db
+import numpy
 
 # Device sizes (um)
 CORE_N_FINGER_W = 5.0      # nfet_01v8_lvt pair, 20 fingers a side
@@ -229,45 +231,134 @@ def resistor_cover(draw, x1, y1, x2, y2):
 
 # Core
 
-def pair_row(draw, model, y0, finger_w, length, groups, flip):
+STRAP_GAP = 0.075                                   # strap to diffusion (poly.4)
+LICON_CLEAR = {"nfet": 0.19, "pfet": 0.235}         # poly licon to n diffusion (licon.14), to p diffusion (licon.9)
+CUT_PITCH = 0.34
+
+
+class StrapEnd:
+    """The share of a gate strap that feeds one pair of fingers: poly, licon columns (offset from the pad, and
+    the weight of a column shared with the next pad), li, mcons and the met1 pad."""
+
+    def __init__(self, columns, rows, width, fingers, gap, clear, li_height, mcon, pad):
+        self.columns, self.rows, self.width, self.fingers = columns, rows, width, fingers
+        self.gap, self.clear, self.li_height, self.mcon, self.pad = gap, clear, li_height, mcon, pad
+        self.licon = rows * sum(weight for _, weight in columns)
+        self.via1 = 0
+
+
+def strap_end(draw, x1, x2, pad_xs, edge, sign, rows, clear):
+    """Poly strap from x1 to x2 beyond a diffusion edge (sign +1 above it, -1 below), rows of licons across it,
+    li over them, and a column of mcons with a met1 pad at each x in pad_xs.
+
+    Returns a StrapEnd for each pad, for the two fingers on either side of it. Each takes the licons on its
+    side of the strap, half of one that sits on the line between two pads.
+    """
+    near, far = edge + sign * clear, edge + sign * (clear + rows * CUT_PITCH - 0.17)
+    low, high = sorted((near, far))
+    draw.box("poly", x1, edge + sign * STRAP_GAP, x2, far + sign * 0.08)
+    count = draw.cuts("licon", x1 + 0.05, low, x2 - 0.05, high, 0.17, 0.17)
+    left, _, right, _ = draw.last_cuts
+    columns = [snap(left + 0.085 + column * CUT_PITCH) for column in range(count // rows)]
+    draw.box("li", left - 0.08, low - 0.02, right + 0.08, high + 0.02)
+    bounds = [x1] + [(a + b) / 2 for a, b in zip(pad_xs, pad_xs[1:])] + [x2]
+    found = []
+    for x, start, stop in zip(pad_xs, bounds, bounds[1:]):
+        shares = [(column - x, 1.0 if start + 1e-6 < column < stop - 1e-6 else 0.5)
+                  for column in columns if start - 1e-6 <= column <= stop + 1e-6]
+        mcon = draw.cuts("mcon", x - 0.085, low - 0.02, x + 0.085, high + 0.02, 0.17, 0.19)
+        _, first, _, last = draw.last_cuts
+        bottom, top = first - 0.06, last + 0.06
+        if sign > 0:
+            top = max(top, bottom + 0.33)
+        else:
+            bottom = min(bottom, top - 0.33)
+        pad = draw.box("met1", x - 0.13, bottom, x + 0.13, top)
+        found.append(StrapEnd(shares, rows, stop - start, 2, STRAP_GAP, clear, high - low + 0.04, mcon, pad))
+    return found
+
+
+def pair_row(draw, model, y0, finger_w, length, groups, flip, rows, join):
     """An ABBA row of one pair with a dummy gate at each end, centred on x = 0.
 
-    Pairs of fingers share a drain; groups of four pairs run A B B A. Without flip the gate straps lie
-    above the diffusion and the sources leave below it; with flip the row is drawn upside down.
-    Returns the row and, per pair, ("A" or "B", drain strip index, gate pad met1 box).
+    Pairs of fingers share a drain; groups of four pairs run A B B A. The gates are strapped at both ends of
+    the fingers, with rows of licons on each strap. Without flip the near straps (towards the middle of the
+    core) lie above the diffusion; with flip the row is drawn upside down.
+    Returns the row and, per pair, (role, drain strip index, {"near": StrapEnd, "far": StrapEnd}).
     """
     pairs = 4 * groups
     count = 2 * pairs + 2
     width = (count + 1) * SD + count * length
-    sign = -1 if flip else 1
     diff_y = y0 if not flip else y0 - finger_w
-    strap_side = 0.5
-    row = finger_row(draw, model, -width / 2, diff_y, finger_w, length, count,
-                     gate_below=strap_side if flip else 0.2, gate_above=0.2 if flip else strap_side)
-    edge = row.top if not flip else row.y0
-    strap_y = edge + 0.17 if not flip else edge - 0.5
+    row = finger_row(draw, model, -width / 2, diff_y, finger_w, length, count)
+    clear = LICON_CLEAR[model[:4]]
+    edges = {"near": (row.top, 1) if not flip else (row.y0, -1),
+             "far": (row.y0, -1) if not flip else (row.top, 1)}
 
-    found = []
-    for pair in range(pairs):
-        role = "ABBA"[pair % 4]
-        left, right = row.gates[1 + 2 * pair], row.gates[2 + 2 * pair]
-        drain = 2 + 2 * pair
-        pad = gate_strap(draw, left - length / 2, right + length / 2, strap_y, [row.strips[drain]])[0]
-        found.append((role, drain, pad))
+    # One strap over each run of pairs of the same device (the doubles inside the row, the single pair at each
+    # end), widened into the gaps between runs as far as poly spacing allows
+    roles = ["ABBA"[pair % 4] for pair in range(pairs)]
+    found = [(role, 2 + 2 * pair, {}) for pair, role in enumerate(roles)]
+    first = 0
+    while first < pairs:
+        last = first
+        while join and last + 1 < pairs and roles[last + 1] == roles[first]:
+            last += 1
+        widen = (SD - 0.21) / 2
+        x1 = row.gates[1 + 2 * first] - length / 2 - (widen if first > 0 else 0)
+        x2 = row.gates[2 + 2 * last] + length / 2 + (widen if last < pairs - 1 else 0)
+        drains = [row.strips[2 + 2 * pair] for pair in range(first, last + 1)]
+        for name, (edge, side) in edges.items():
+            for pair, end in zip(range(first, last + 1), strap_end(draw, x1, x2, drains, edge, side, rows, clear)):
+                found[pair][2][name] = end
+        first = last + 1
 
-    # Dummies: gate, both strips beside it and the pad on one met1 patch, all on the source net
+    # One npc band over each end's contacts, since the pads are closer than npc's spacing
+    for edge, side in edges.values():
+        low, high = sorted((edge + side * (clear - 0.1), edge + side * (clear + rows * CUT_PITCH - 0.07)))
+        draw.box("npc", row.x0, low, row.x1, high)
+
+    # Dummies: gate, both strips beside it and a near pad on one met1 patch, all on the source net
+    edge, side = edges["near"]
     for gate, outer, inner in ((0, 0, 1), (count - 1, count, count - 1)):
         x = row.gates[gate]
-        pad = poly_contact(draw, x, strap_y + 0.165)
-        low, high = sorted((edge - sign * 0.4, pad[3] if not flip else pad[1]))
+        pad = poly_contact(draw, x, edge + side * (clear + 0.085))
+        low, high = sorted((edge - side * 0.4, pad[3] if side > 0 else pad[1]))
         draw.box("met1", row.strips[min(outer, inner)] - 0.13, low, row.strips[max(outer, inner)] + 0.13, high)
     return row, found
 
 
 def gate_contacts(ends):
-    """Contacts of one device's gate in parallel, ohm; ends holds (licon, mcon, via1) of each strap end."""
-    return 1 / sum(1 / (CUT_OHM["licon_poly"] / licon + CUT_OHM["mcon"] / mcon + CUT_OHM["via1"] / via1)
-                   for licon, mcon, via1 in ends)
+    """Cuts of one device's gate, ohm: each strap end's licon, mcon and via1 in series, the ends in parallel."""
+    return 1 / sum(1 / (CUT_OHM["licon_poly"] / end.licon + CUT_OHM["mcon"] / end.mcon + via1_ohm(end))
+                   for end in ends)
+
+
+def via1_ohm(end):
+    """An end whose pad joins a met1 bus has no via1 in its path."""
+    return CUT_OHM["via1"] / end.via1 if end.via1 else 0.0
+
+
+def gate_straps(ends, length):
+    """Cuts, li and strap poly of one device's gate, ohm, the ends in parallel."""
+    return 1 / sum(1 / end_ohm(end, length) for end in ends)
+
+
+def end_ohm(end, length):
+    """One strap end from its pad to the channel, ohm.
+
+    The fingers' necks from the diffusion to the strap and the strap from its edge to the first row of licons
+    are in series with everything. Each licon is a branch of its own: its cut, the li from it across to the
+    pad's mcon column, and, for the rows further out, another cut pitch of strap poly per row, which the
+    licons of that row share.
+    """
+    sheet = SHEET_OHM["poly"]
+    neck = sheet * end.gap / length / end.fingers + sheet * (end.clear - end.gap) / end.width
+    per_row = end.licon / end.rows
+    branches = sum(weight / (CUT_OHM["licon_poly"] + SHEET_OHM["li"] * abs(offset) / end.li_height
+                             + sheet * row * CUT_PITCH / end.width * per_row)
+                   for row in range(end.rows) for offset, weight in end.columns)
+    return neck + 1 / branches + CUT_OHM["mcon"] / end.mcon + via1_ohm(end)
 
 
 def gate_poly(finger_w, length, fingers, both_ends):
@@ -276,115 +367,279 @@ def gate_poly(finger_w, length, fingers, both_ends):
     return SHEET_OHM["poly"] * finger_w / length / (12 if both_ends else 3) / fingers
 
 
-def core(draw, groups_n, groups_p):
-    """abelia_core: nmos row at the bottom, pmos row at the top, the gate buses between them."""
-    n_bottom = 3.0
-    n_top = n_bottom + CORE_N_FINGER_W
-    p_bottom = n_top + 6.0
-    p_top = p_bottom + CORE_P_FINGER_W
+def guard_ring(draw, kind, x1, y1, x2, y2, width=0.41):
+    """Closed ring of ptap or ntap with licon, li, mcon and met1 all round; (x1, y1, x2, y2) is its outer edge.
+    Returns the four sides as boxes."""
+    sides = [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+             (x1, y1 + width, x1 + width, y2 - width), (x2 - width, y1 + width, x2, y2 - width)]
+    implant = "psdm" if kind == "ptap" else "nsdm"
+    for left, bottom, right, top in sides:
+        draw.box("tap", left, bottom, right, top)
+        draw.cuts("licon", left + 0.12, bottom + 0.12, right - 0.12, top - 0.12, 0.17, 0.17)
+        draw.cuts("mcon", left + 0.12, bottom + 0.12, right - 0.12, top - 0.12, 0.17, 0.19)
+    for left, bottom, right, top in sides[:2]:
+        draw.box(implant, left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
+        draw.box("li", left + 0.04, bottom + 0.04, right - 0.04, top - 0.04)
+        draw.box("met1", left + 0.03, bottom + 0.03, right - 0.03, top - 0.03)
+    for left, bottom, right, top in sides[2:]:
+        draw.box(implant, left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
+        draw.box("li", left + 0.04, bottom - 0.2, right - 0.04, top + 0.2)
+        draw.box("met1", left + 0.03, bottom - 0.2, right - 0.03, top + 0.2)
+    return sides
 
-    nrow, npairs = pair_row(draw, "nfet_01v8_lvt", n_bottom, CORE_N_FINGER_W, CORE_N_L, groups_n, flip=False)
-    prow, ppairs = pair_row(draw, "pfet_01v8_lvt", p_top, CORE_P_FINGER_W, CORE_P_L, groups_p, flip=True)
 
-    # met2 buses (y ranges). Buses of opposite tank nets are narrow and kept apart, since every fF
-    # between tank_p and tank_n counts in full in the tank; the order mirrors between the rows.
-    buses = {
-        ("n", "source"): (n_bottom - 2.3, n_bottom - 0.8),
-        ("n", "drain_p"): (n_bottom + 0.8, n_bottom + 1.6),
-        ("n", "drain_n"): (n_bottom + 3.4, n_bottom + 4.2),
-        ("n", "gate_p"): (n_top + 0.8, n_top + 1.3),
-        ("n", "gate_n"): (n_top + 2.2, n_top + 2.7),
-        ("p", "gate_n"): (p_bottom - 2.7, p_bottom - 2.2),
-        ("p", "gate_p"): (p_bottom - 1.3, p_bottom - 0.8),
-        ("p", "drain_n"): (p_bottom + 0.8, p_bottom + 1.6),
-        ("p", "drain_p"): (p_bottom + 3.4, p_bottom + 4.2),
-        ("p", "source"): (p_top + 0.8, p_top + 2.3),
-    }
-    spans = {"n": (nrow.x0 - 0.5, nrow.x1 + 0.5), "p": (prow.x0 - 0.5, prow.x1 + 0.5)}
-    gate_ends = {}
-    for (side, name), (low, high) in buses.items():
-        draw.box("met2", spans[side][0], low, spans[side][1], high)
+GATE_BUS = 0.3          # met1 gate buses
+DRAIN_BUS = 0.5         # met2
+SOURCE_BUS = 0.6        # met2
+TANK_BUS = 1.0          # met4
+STRAP = 0.6             # met3
+LANDING = {"n": 3.0, "p": 1.2}      # via arrays of a strap along the buses of each row, and onto met4
+CROSSING = "pnnp"       # nets of the straps across both rows, left to right; this order balances the tank nets
+JOIN = {"n": True, "p": False}      # one strap over the fingers of a double
+BUS_CLEAR = 0.2         # from the pads to the gate bus beyond them
+RING_CLEAR = 1.0        # from the outer buses to a guard ring
+SIDE_CLEAR = 0.8        # from the ends of the buses to a guard ring
+RING_GAP = 1.0          # between the rings, room for the well's edge
 
-    for side, row, pairs in (("n", nrow, npairs), ("p", prow, ppairs)):
-        # Drains to their bus over the diffusion
-        for role, drain, pad in pairs:
-            low, high = buses[side, "drain_p" if role == "A" else "drain_n"]
-            x = row.strips[drain]
-            draw.via(1, x - 0.075, low + 0.1, x + 0.075, high - 0.1)
-        # Gate pads to their bus: A is gated by tank_n, B by tank_p. Each pad holds one licon and one mcon.
-        ends = {"A": [], "B": []}
-        for role, drain, pad in pairs:
-            low, high = buses[side, "gate_n" if role == "A" else "gate_p"]
-            x = row.strips[drain]
-            if side == "n":
-                draw.box("met1", x - 0.13, pad[1], x + 0.13, high)
-            else:
-                draw.box("met1", x - 0.13, low, x + 0.13, pad[3])
-            ends[role].append((1, 1, draw.via(1, x - 0.075, low + 0.1, x + 0.075, high - 0.1)))
-        gate_ends[side] = max(ends.values(), key=lambda each: gate_contacts(each))
-        # Sources (and the strips beside the dummies) out to the source bus
-        low, high = buses[side, "source"]
-        drains = {drain for _, drain, _ in pairs}
-        for index, x in enumerate(row.strips):
-            if index in drains:
-                continue
-            if side == "n":
-                draw.box("met1", x - 0.13, low, x + 0.13, row.y0 + 0.3)
-            else:
-                draw.box("met1", x - 0.13, row.top - 0.3, x + 0.13, high)
-            draw.via(1, x - 0.075, low + 0.15, x + 0.075, high - 0.15)
 
-    # Substrate tie under the tail bus, well tie above the vdd bus
-    tap_strip(draw, "ptap", nrow.x0 - 0.5, n_bottom - 3.0, nrow.x1 + 0.5, n_bottom - 2.59)
-    well_low, well_high = p_top + 2.59, p_top + 3.0
-    tap_strip(draw, "ntap", prow.x0 - 0.5, well_low, prow.x1 + 0.5, well_high)
-    draw.box("nwell", prow.x0 - 1.0, p_bottom - 0.18, prow.x1 + 1.0, well_high + 0.4)
-    draw.via(1, prow.x0 - 0.3, well_low + 0.13, prow.x1 + 0.3, well_high - 0.13)
-    draw.box("met2", prow.x0 - 0.5, buses["p", "source"][1], prow.x1 + 0.5, well_high)
+class Network:
+    """A resistor network, solved for the resistance between a node and ground."""
 
-    # met3 straps tie each tank net's drain and gate buses across both rows
-    straps = []
-    for side_span, levels in ((spans["n"], ["n", "p"]), ((spans["p"][0], spans["n"][0] - 1.0), ["p"]),
-                              ((spans["n"][1] + 1.0, spans["p"][1]), ["p"])):
-        left, right = side_span[0] + 0.5, side_span[1] - 0.5
-        count = int((right - left) / 2.4) // 2 * 2
-        if count == 0:
+    def __init__(self):
+        self.resistors = []
+
+    def add(self, a, b, ohm):
+        self.resistors.append((a, b, ohm))
+
+    def resistance(self, node, ground, extra=()):
+        resistors = self.resistors + list(extra)
+        names = sorted({end for a, b, _ in resistors for end in (a, b)} - {ground}, key=repr)
+        index = {name: number for number, name in enumerate(names)}
+        conductance = numpy.zeros((len(names), len(names)))
+        for a, b, ohm in resistors:
+            for here, there in ((a, b), (b, a)):
+                if here != ground:
+                    conductance[index[here], index[here]] += 1 / ohm
+                    if there != ground:
+                        conductance[index[here], index[there]] -= 1 / ohm
+        current = numpy.zeros(len(names))
+        current[index[node]] = 1.0
+        return numpy.linalg.solve(conductance, current)[index[node]]
+
+
+def stub_runs(pairs, net):
+    """Runs of neighbouring pairs whose gates are on net, each with the source strip that its stub climbs:
+    the strip between a double, or the outer strip beside a dummy for a single at the end of the row."""
+    runs, index = [], 0
+    last = len(pairs) - 1
+    while index <= last:
+        if gate_net(pairs[index][0]) != net:
+            index += 1
             continue
-        pitch = (right - left) / count
-        for i in range(count):
-            straps.append((left + (i + 0.5) * pitch, "pn"[i % 2], levels))
-    tank = {"p": (n_top + 0.2, n_top + 2.0), "n": (p_bottom - 2.0, p_bottom - 0.2)}
-    for x, net, levels in straps:
-        names = [(side, f"{kind}_{net}") for side in levels for kind in ("drain", "gate")]
-        low = min([buses[name][0] for name in names] + [tank[net][0]])
-        high = max([buses[name][1] for name in names] + [tank[net][1]])
-        draw.box("met3", x - 0.25, low, x + 0.25, high)
-        for name in names:
-            draw.via(2, x - 0.1, buses[name][0] + 0.1, x + 0.1, buses[name][1] - 0.1)
+        run = [index]
+        if index < last and pairs[index + 1][0] == pairs[index][0]:
+            run.append(index + 1)
+        if len(run) == 2:
+            strip = 3 + 2 * index
+        elif index == 0:
+            strip = 1
+        elif index == last:
+            strip = 2 * last + 3
+        else:
+            raise ValueError(f"pair {index} stands alone inside the row")
+        runs.append((run, strip))
+        index += len(run)
+    return runs
 
-    # Wide met4 tank buses over the middle, one via3 patch on each strap of its net
+
+def gate_net(role):
+    """A is gated by tank_n and drains into tank_p, B the other way round."""
+    return "n" if role == "A" else "p"
+
+
+def pad_reach(model, rows):
+    """How far a strap's met1 pad reaches beyond the diffusion edge."""
+    scratch = Drawing(db.Layout(), "scratch")
+    return strap_end(scratch, 0, 2.0, [1.0], 0, 1, rows, LICON_CLEAR[model[:4]])[0].pad[3]
+
+
+def landing(draw, x, bus, metal, span):
+    """A met3 strap's via array onto a bus (y range) of met1 or met2, span long. Returns the ohms of its cuts."""
+    low, high = bus
+    centre = (low + high) / 2
+    if metal == "met2":
+        return CUT_OHM["via2"] / draw.via(2, x - span / 2, low + 0.1, x + span / 2, high - 0.1)
+    # The met1 bus itself encloses via1, so no met1 pad sticks out of it beside the pads that join it
+    via1 = draw.cuts("via1", x - span / 2, centre - 0.075, x + span / 2, centre + 0.075, 0.15, 0.17)
+    via2 = draw.via(2, x - span / 2, centre - 0.1, x + span / 2, centre + 0.1)
+    return CUT_OHM["via1"] / via1 + CUT_OHM["via2"] / via2
+
+
+def core(draw, groups_n, groups_p, rows_n=3, rows_p=1):
+    """abelia_core: nmos row at the bottom, pmos row at the top, each pair in its own guard ring.
+
+    Over each row run a drain bus near each edge of the diffusion and the source bus between them. At each end
+    of the fingers, the pads of the net whose drain bus is nearer climb to it on short met2 stubs over source
+    strips, and the other pads join a met1 gate bus beyond them, so no pad crosses a bus of the other tank net.
+    """
+    n_reach, p_reach = pad_reach("nfet", rows_n), pad_reach("pfet", rows_p)
+    gate_span = BUS_CLEAR + GATE_BUS
+    nrow, npairs = pair_row(draw, "nfet_01v8_lvt", 5.0, CORE_N_FINGER_W, CORE_N_L, groups_n, False, rows_n,
+                            JOIN["n"])
+    n_bottom, n_top = nrow.y0, nrow.top
+    p_ring_low = n_top + n_reach + gate_span + RING_CLEAR + 0.41 + RING_GAP
+    p_bottom = p_ring_low + 0.41 + RING_CLEAR + gate_span + p_reach
+    prow, ppairs = pair_row(draw, "pfet_01v8_lvt", p_bottom + CORE_P_FINGER_W, CORE_P_FINGER_W, CORE_P_L,
+                            groups_p, True, rows_p, JOIN["p"])
+    p_top = prow.top
+
+    # Per row, each end's edge, its direction away from the diffusion and the net of the drain bus beside it.
+    # The nmos has drain_p at its far (bottom) end and the pmos drain_n at its far (top) end, so each tank
+    # net gets a near gate bus on one row and a far one on the other.
+    rows = {"n": (nrow, npairs, n_reach, {"far": (n_bottom, -1, "p"), "near": (n_top, 1, "n")}),
+            "p": (prow, ppairs, p_reach, {"far": (p_top, 1, "n"), "near": (p_bottom, -1, "p")})}
+    other = {"p": "n", "n": "p"}
+    buses = {}
+    for side, (row, pairs, reach, ends) in rows.items():
+        for end_name, (edge, sign, net) in ends.items():
+            buses[side, "drain", net] = tuple(sorted((edge - sign * 0.4, edge - sign * (0.4 + DRAIN_BUS))))
+            buses[side, end_name, other[net]] = tuple(sorted((edge + sign * (reach + BUS_CLEAR),
+                                                              edge + sign * (reach + gate_span))))
+        middle = (row.y0 + row.top) / 2
+        buses[side, "source", ""] = (middle - SOURCE_BUS / 2, middle + SOURCE_BUS / 2)
+    spans = {"n": (nrow.x0 - 0.5, nrow.x1 + 0.5), "p": (prow.x0 - 0.5, prow.x1 + 0.5)}
+    metal = {name: "met2" if name[1] in ("drain", "source") else "met1" for name in buses}
+    for name, (low, high) in buses.items():
+        draw.box(metal[name], spans[name[0]][0], low, spans[name[0]][1], high)
+
+    # The gate network: each device's channel ends meet in one node, and the tank port is ground
+    network = Network()
+    taps = collections.defaultdict(set)
+    ends_of = collections.defaultdict(list)
+    for side, (row, pairs, reach, ends) in rows.items():
+        # Drains to their buses, sources (and the strips beside the dummies) to the source bus
+        drains = {drain for _, drain, _ in pairs}
+        for role, drain, _ in pairs:
+            low, high = buses[side, "drain", other[gate_net(role)]]
+            draw.via(1, row.strips[drain] - 0.075, low + 0.1, row.strips[drain] + 0.075, high - 0.1)
+        low, high = buses[side, "source", ""]
+        for index, x in enumerate(row.strips):
+            if index not in drains:
+                draw.via(1, x - 0.075, low + 0.15, x + 0.075, high - 0.15)
+
+        for end_name, (edge, sign, net) in ends.items():
+            # Pads on the nearer drain bus's net: a via1 each, a met2 bar over each run and a stub up its
+            # source strip
+            bus = (side, "drain", net)
+            for run, strip in stub_runs(pairs, net):
+                xs = [row.strips[pairs[index][1]] for index in run] + [row.strips[strip]]
+                pad = pairs[run[0]][2][end_name].pad
+                inner = pad[1] if sign > 0 else pad[3]
+                depth = 0.64 if pad[3] - pad[1] >= 0.64 else 0.32
+                centre = inner + sign * depth / 2
+                x = row.strips[strip]
+                node = ("stub", side, end_name, strip)
+                low, high = sorted((inner + sign * 0.085, inner + sign * (depth - 0.085)))
+                for index in run:
+                    role, drain, straps = pairs[index]
+                    x_pad = row.strips[drain]
+                    straps[end_name].via1 = draw.via(1, x_pad - 0.075, low, x_pad + 0.075, high)
+                    ends_of[side, role].append((straps[end_name], node))
+                draw.box("met2", min(xs) - 0.16, inner, max(xs) + 0.16, inner + sign * depth)
+                low, high = buses[bus]
+                draw.box("met2", x - 0.15, min(centre, low + 0.1), x + 0.15, max(centre, high - 0.1))
+                run_length = max(abs(centre - low), abs(centre - high)) + max(abs(x - each) for each in xs)
+                network.add(node, (bus, x), SHEET_OHM["met2"] * run_length / 0.3)
+                taps[bus].add(x)
+
+            # The other pads straight onto the gate bus
+            bus = (side, end_name, other[net])
+            low, high = buses[bus]
+            for role, drain, straps in pairs:
+                if gate_net(role) != net:
+                    x, pad = row.strips[drain], straps[end_name].pad
+                    draw.box("met1", x - 0.13, min(low, pad[1]), x + 0.13, max(high, pad[3]))
+                    ends_of[side, role].append((straps[end_name], (bus, x)))
+                    taps[bus].add(x)
+
+    # met3 straps across both rows over the nmos, where they meet the tank buses. The pmos row's buses run
+    # on to its ends without more straps, which would add more to the tank nets than they save in resistance.
+    tank = {"p": (n_top + 1.0 - TANK_BUS / 2, n_top + 1.0 + TANK_BUS / 2),
+            "n": (p_bottom - 1.0 - TANK_BUS / 2, p_bottom - 1.0 + TANK_BUS / 2)}
+
+    def strap(x, names, port):
+        levels = sorted([((buses[name][0] + buses[name][1]) / 2, name) for name in names]
+                        + [((tank[port][0] + tank[port][1]) / 2, "port")])
+        draw.box("met3", x - STRAP / 2, min(min(buses[name][0] for name in names), levels[0][0]),
+                 x + STRAP / 2, max(max(buses[name][1] for name in names), levels[-1][0]))
+        for (y, name), (above, _) in zip(levels, levels[1:]):
+            network.add(("strap", x, y), ("strap", x, above), SHEET_OHM["met3"] * (above - y) / STRAP)
+        for y, name in levels:
+            if name == "port":
+                low, high = tank[port]
+                cuts = draw.via(3, x - LANDING["n"] / 2, low + 0.2, x + LANDING["n"] / 2, high - 0.2)
+                network.add(("strap", x, y), "port", CUT_OHM["via3"] / cuts)
+            else:
+                span = LANDING[name[0]]
+                network.add(("strap", x, y), (name, x), landing(draw, x, buses[name], metal[name], span))
+                taps[name].add(x)
+
+    left, right = spans["n"]
+    for index, net in enumerate(CROSSING):
+        strap(left + (right - left) * (index + 0.5) / len(CROSSING), [name for name in buses if name[2] == net],
+              net)
+
+    # Buses between their taps
+    for name, xs in taps.items():
+        xs = sorted(xs)
+        low, high = buses[name]
+        for a, b in zip(xs, xs[1:]):
+            network.add((name, a), (name, b), SHEET_OHM[metal[name]] * (b - a) / (high - low))
+
+    # The tank ports, met4 over the straps
     for net, (low, high) in tank.items():
-        draw.box("met4", spans["p"][0], low, spans["p"][1], high)
-    for x, net, levels in straps:
-        low, high = tank[net]
-        draw.via(3, x - 0.1, low + 0.2, x + 0.1, high - 0.2)
+        draw.box("met4", spans["n"][0], low, spans["n"][1], high)
+        draw.label("met4", f"tank_{net}", 0, (low + high) / 2)
 
-    # Ports
-    draw.label("met4", "tank_p", 0, sum(tank["p"]) / 2)
-    draw.label("met4", "tank_n", 0, sum(tank["n"]) / 2)
-    draw.label("met2", "tail", 0, sum(buses["n", "source"]) / 2)
-    draw.label("met2", "vdd", 0, sum(buses["p", "source"]) / 2)
-    draw.label("met1", "vss", 0, n_bottom - 2.795)
+    # Guard rings: ptap round the nmos pair on vss, ntap round the pmos pair on vdd, inside the pmos well.
+    # Nothing leaves either ring on met1.
+    n_ring = (spans["n"][0] - SIDE_CLEAR - 0.41, buses["n", "far", "n"][0] - RING_CLEAR - 0.41,
+              spans["n"][1] + SIDE_CLEAR + 0.41, buses["n", "near", "p"][1] + RING_CLEAR + 0.41)
+    guard_ring(draw, "ptap", *n_ring)
+    p_ring = (spans["p"][0] - SIDE_CLEAR - 0.41, p_ring_low,
+              spans["p"][1] + SIDE_CLEAR + 0.41, buses["p", "far", "p"][1] + RING_CLEAR + 0.41)
+    guard_ring(draw, "ntap", *p_ring)
+    draw.box("nwell", p_ring[0] - 0.2, p_ring[1] - 0.2, p_ring[2] + 0.2, p_ring[3] + 0.2)
 
-    # Gate resistance of one device of each pair, fed at one end of its fingers
+    # The vdd bus runs out over the ring's sides and drops onto them
+    low, high = buses["p", "source", ""]
+    draw.box("met2", p_ring[0] + 0.03, low, p_ring[2] - 0.03, high)
+    for x in (p_ring[0] + 0.205, p_ring[2] - 0.205):
+        draw.via(1, x - 0.075, low + 0.15, x + 0.075, high - 0.15)
+
+    draw.label("met2", "tail", 0, sum(buses["n", "source", ""]) / 2)
+    draw.label("met2", "vdd", 0, sum(buses["p", "source", ""]) / 2)
+    draw.label("met1", "vss", 0, n_ring[1] + 0.205)
+
+    # Gate resistance of the worse device of each pair, from the tank port to its channel ends
     series = {}
-    for side, model, finger_w, length, groups in (("n", "nfet_01v8_lvt", CORE_N_FINGER_W, CORE_N_L, groups_n),
-                                                   ("p", "pfet_01v8_lvt", CORE_P_FINGER_W, CORE_P_L, groups_p)):
-        contacts = gate_contacts(gate_ends[side])
-        poly = gate_poly(finger_w, length, 4 * groups, both_ends=False)
+    for side, model, finger_w, groups in (("n", "nfet_01v8_lvt", CORE_N_FINGER_W, groups_n),
+                                          ("p", "pfet_01v8_lvt", CORE_P_FINGER_W, groups_p)):
+        length = rows[side][0].length
+        worst = None
+        for role in "AB":
+            joined = [(("gate", side, role), node, end_ohm(end, length)) for end, node in ends_of[side, role]]
+            total = network.resistance(("gate", side, role), "port", joined)
+            if worst is None or total > worst[0]:
+                worst = (total, [end for end, _ in ends_of[side, role]])
+        total, ends = worst
+        contacts = gate_contacts(ends)
+        own = gate_straps(ends, length)
         series[f"contacts_{model}"] = contacts
-        series[f"poly_{model}"] = poly
-        series[f"gate.sky130_fd_pr__{model}"] = contacts + poly
+        series[f"straps_{model}"] = own - contacts
+        series[f"buses_{model}"] = total - own
+        series[f"poly_{model}"] = gate_poly(finger_w, length, 4 * groups, both_ends=True)
+        series[f"gate.sky130_fd_pr__{model}"] = total + series[f"poly_{model}"]
     return series
 
 
