@@ -5,7 +5,7 @@ F ?= 2.44e9
 
 COSIM := build/cosim/abelia_cal_cosim.so
 
-.PHONY: all coil coil-check cosim logic typical corners mc crossings ramps layout pictures extract model datasheet noise-without-tail-capacitor flow test clean
+.PHONY: all coil coil-check cosim logic typical corners mc crossings ramps layout pictures extract model datasheet noise-without-tail-capacitor capacitance-only low-q-coil flow test clean
 
 all: coil-check cosim
 
@@ -139,15 +139,51 @@ noise-without-tail-capacitor: extract
 	  --out build/signoff/ff_hot_1v62 > ../ff_hot_1v62.log 2>&1
 	grep -h "pn_1mhz_dbc\|f_tail" $(WITHOUT_CAPACITOR)/*.log
 
+# span and noise at tt and ss_cold on the reduced netlists without the lumped contact, via and bus
+# resistance, beside the signed-off runs that carry it; figures in build/capacitance_only/*.log
+CAPACITANCE_ONLY := build/capacitance_only
+capacitance-only: extract
+	rm -rf $(CAPACITANCE_ONLY)
+	mkdir -p $(CAPACITANCE_ONLY)/tree
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(CAPACITANCE_ONLY)/tree
+	mkdir -p $(CAPACITANCE_ONLY)/tree/build
+	cp -r build/layout build/extracted $(CAPACITANCE_ONLY)/tree/build/
+	for cell in abelia_core abelia_bank; do \
+	  $(PYTHON) layout/reduce_extracted.py build/extracted/$$cell.spice \
+	    $(CAPACITANCE_ONLY)/tree/build/extracted/$$cell.reduced.spice || exit 1; \
+	done
+	cd $(CAPACITANCE_ONLY)/tree && for run in span:tt span:ss_cold noise:tt noise:ss_cold; do echo $$run | tr : ' '; done | \
+	  xargs -P 4 -n 2 sh -c 'signoff sim signoff/abelia.toml $$0 --corner $$1 --out build/signoff/$$0-$$1 \
+	    > ../$$0-$$1.log 2>&1; echo "$$0 $$1: exit $$?"'
+	grep -h "^span \|pn_1mhz_dbc\|q_tank" $(CAPACITANCE_ONLY)/*.log
+
+# the band at ss_cold and ss_cold_lowrc with the coil's Rs raised from 4.651 to 7.712 ohm (Q about 5.5,
+# an estimate of current crowding in the inner turns); figures in build/low_q_coil/*.log
+LOW_Q_COIL := build/low_q_coil
+low-q-coil: extract
+	rm -rf $(LOW_Q_COIL)
+	mkdir -p $(LOW_Q_COIL)/tree
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(LOW_Q_COIL)/tree
+	mkdir -p $(LOW_Q_COIL)/tree/build
+	cp -r build/layout build/extracted $(LOW_Q_COIL)/tree/build/
+	grep -q '^Rs mid b 4.651 ' $(LOW_Q_COIL)/tree/analog/abelia_coil.spice
+	sed -i 's/^Rs mid b 4.651 /Rs mid b 7.712 /' $(LOW_Q_COIL)/tree/analog/abelia_coil.spice
+	cd $(LOW_Q_COIL)/tree && (signoff sim signoff/abelia.toml coil --corner tt --out build/signoff/coil > ../coil.log 2>&1 & \
+	  signoff sim signoff/abelia.toml span --corner ss_cold --out build/signoff/ss_cold > ../span-ss_cold.log 2>&1 & \
+	  signoff sim benches/crossings.toml span --corner ss_cold_lowrc --out build/signoff/ss_cold_lowrc \
+	    > ../span-ss_cold_lowrc.log 2>&1 & wait)
+	grep -h "^coil \|^span " $(LOW_Q_COIL)/*.log
+
 # calibration logic through the stock OpenROAD flow, timed at the slow and fast corners; figures on
 # stdout, run folder build/flow
 flow:
 	$(PYTHON) flow/flow.py
 
-# The drawn blocks' configuration runs beside the macro's, whose selfcal run is the longest.
+# The drawn blocks' configuration runs beside the macro's on two cores, so that it takes few from the
+# macro's runs ahead of selfcal, the longest; signoff starts the runs in the order of the locked rows.
 test: all extract
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/abelia_layout.toml > build/signoff_layout.log 2>&1 & layout=$$!; \
+	signoff run -j 2 signoff/abelia_layout.toml > build/signoff_layout.log 2>&1 & layout=$$!; \
 	signoff run signoff/abelia.toml > build/signoff_macro.log 2>&1; macro=$$?; \
 	wait $$layout; drawn=$$?; \
 	cat build/signoff_layout.log; echo; cat build/signoff_macro.log; \
