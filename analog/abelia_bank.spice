@@ -1,11 +1,11 @@
 * abelia_bank: 5-bit binary switched MIM bank of the tank
 
 * Unit cell: MIM, switch, MIM
-* The 5.4 um unit gives about 25 fF of differential step, enough to cover the band at
-* both passive crossings against the core's fixed share, with the drawn parasitics. The
-* switch width trades Q against span: 19.5 um keeps Q at code 31 near 48 at ss_cold, the
-* lowest corner.
-.subckt abelia_bank_unit tank_p tank_n gate bias vss w_mim=5.4 l_mim=5.4
+* The 4.95 um MIM gives about 19 fF of differential step at tt, so one code near 2.44 GHz
+* moves the tank by about 20 MHz, and the band still covers both passive crossings.
+* The switch keeps its 19.5 um: its junctions hold the off-state capacitance, and a
+* switch shrunk with the MIM would lift code 31 over 2.30 GHz at ss_cold_lowrc.
+.subckt abelia_bank_unit tank_p tank_n gate bias vss w_mim=4.95 l_mim=4.95
 xcap_p tank_p switch_p sky130_fd_pr__cap_mim_m3_1 w={w_mim} l={l_mim}
 xcap_n tank_n switch_n sky130_fd_pr__cap_mim_m3_1 w={w_mim} l={l_mim}
 

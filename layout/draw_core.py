@@ -13,7 +13,7 @@ CORE_P_FINGER_W = 5.0      # pfet_01v8_lvt pair, 36 fingers a side
 CORE_P_L = 0.35
 CORE_P_FINGERS = 36
 
-UNIT_MIM = 5.4             # cap_mim_m3_1 side, w = l
+UNIT_MIM = 4.95            # cap_mim_m3_1 side, w = l
 UNIT_SWITCH_W = 19.5       # nfet_01v8 switch, total width
 UNIT_SWITCH_L = 0.15
 UNIT_SWITCH_FINGERS = 3
