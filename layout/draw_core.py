@@ -145,16 +145,25 @@ def finger_row(draw, model, x0, y0, width, length, count, gate_below=0.2, gate_a
     return row
 
 
-def strip_contacts(draw, x, y0, y1):
-    """licon column, li, mcon column and a 0.26 um met1 strip on one diffusion strip; returns the cut counts."""
+def strip_contacts(draw, x, y0, y1, columns=1, mcon_columns=None):
+    """licon column, li, mcon column and a 0.26 um met1 strip on one diffusion strip; returns the cut counts.
+
+    With more columns the licon columns sit 0.34 apart and the mcon columns (as many, unless
+    mcon_columns says) 0.36 apart, under one li and one met1 strip that cover them all.
+    """
+    mcon_columns = mcon_columns or columns
     low, high = y0 + 0.06, y1 - 0.06
-    count = draw.cuts("licon", x - 0.085, low, x + 0.085, high, 0.17, 0.17)
-    span = (count - 1) * 0.34 + 0.17
+    licon_at = [snap(x + 0.34 * (k - (columns - 1) / 2)) for k in range(columns)]
+    mcon_at = [snap(x + 0.36 * (k - (mcon_columns - 1) / 2)) for k in range(mcon_columns)]
+    count = sum(draw.cuts("licon", at - 0.085, low, at + 0.085, high, 0.17, 0.17) for at in licon_at)
+    span = (count // columns - 1) * 0.34 + 0.17
     start = snap((low + high - span) / 2)
-    draw.box("li", x - 0.085, start - 0.08, x + 0.085, start + span + 0.08)
-    vias = draw.cuts("mcon", x - 0.085, start, x + 0.085, start + span, 0.17, 0.19)
+    half = max(licon_at[-1], mcon_at[-1]) - x + 0.085
+    draw.box("li", x - half, start - 0.08, x + half, start + span + 0.08)
+    vias = sum(draw.cuts("mcon", at - 0.085, start, at + 0.085, start + span, 0.17, 0.19) for at in mcon_at)
     _, first, _, last = draw.last_cuts
-    draw.box("met1", x - 0.13, min(low, first - 0.06), x + 0.13, max(high, last + 0.06))
+    metal = 0.13 if mcon_columns == 1 else mcon_at[-1] - x + 0.115
+    draw.box("met1", x - metal, min(low, first - 0.06), x + metal, max(high, last + 0.06))
     return {"licon": count, "mcon": vias}
 
 
@@ -191,14 +200,16 @@ def tap_strip(draw, kind, x1, y1, x2, y2, metal_at=None, abut=False):
         draw.box("met1", x - 0.13, y1 + 0.03, x + 0.13, y2 - 0.03)
 
 
-def mim(draw, x, y, side):
+def mim(draw, x, y, side, landing=True):
     """cap_mim_m3_1 with its capm square at (x, y) to (x + side, y + side).
 
     The met3 bottom plate overhangs by 0.2; the met4 top plate sits on a via3 array over the capm.
-    Returns the met4 top plate box.
+    Returns the met4 top plate box, or without landing the capm box, with no via3 and no met4 drawn.
     """
     draw.box("capm", x, y, x + side, y + side)
     draw.box("met3", x - 0.2, y - 0.2, x + side + 0.2, y + side + 0.2)
+    if not landing:
+        return (x, y, x + side, y + side)
     draw.cuts("via3", x + 0.3, y + 0.3, x + side - 0.3, y + side - 0.3, 0.2, 0.2)
     return draw.box("met4", x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
 
