@@ -1,6 +1,7 @@
 """Draws abelia_core and abelia_bank from SKY130 layers with klayout.db and writes build/layout/CELL.gds."""
 
 import argparse
+import types
 from pathlib import Path
 
 import klayout.db as db
@@ -17,6 +18,8 @@ UNIT_MIM = 4.95            # cap_mim_m3_1 side, w = l
 UNIT_SWITCH_W = 19.5       # nfet_01v8 switch, total width
 UNIT_SWITCH_L = 0.15
 UNIT_SWITCH_FINGERS = 3
+UNIT_INNER_LICON = 2       # licon columns on each inner strip, which carries two fingers' current
+UNIT_INNER_MCON = 1        # mcon columns, and via1 columns, on each inner strip
 UNIT_BIAS_L = 80.0         # res_high_po w 0.35, one a side
 UNIT_BIAS_BARS = 7         # odd, so the bias end lands at the channel
 RES_W = 0.35
@@ -413,6 +416,10 @@ def line_centre(index):
     return snap(0.3 if index == 0 else line_y(index) + 0.13)
 
 
+COMB_ROWS = 4               # via1 rows in each comb finger
+COMB_HEIGHT = snap(0.32 * (COMB_ROWS - 1) + 0.15 + 2 * 0.055)   # the rows and their met2 enclosure
+
+
 class UnitGeometry:
     """Where the parts of a bank unit sit, from the device sizes. The pitch follows the MIM side and the switch."""
 
@@ -420,11 +427,36 @@ class UnitGeometry:
         side = UNIT_MIM
         self.side = side
         self.finger = snap(UNIT_SWITCH_W / UNIT_SWITCH_FINGERS)
-        self.switch_width = (UNIT_SWITCH_FINGERS + 1) * SD + UNIT_SWITCH_FINGERS * UNIT_SWITCH_L
+
+        # Switch strips, as offsets from the centre line: the inner strips carry a finger on each side,
+        # so they get UNIT_INNER_LICON columns of licon and grow 0.34 um for each column past the first
+        fingers = UNIT_SWITCH_FINGERS
+        inner = snap(SD + 0.34 * (UNIT_INNER_LICON - 1))
+        self.strip_sd = [SD] + [inner] * (fingers - 1) + [SD]
+        self.columns = [1] + [UNIT_INNER_LICON] * (fingers - 1) + [1]
+        self.metal_columns = [1] + [UNIT_INNER_MCON] * (fingers - 1) + [1]
+        self.switch_width = snap(sum(self.strip_sd) + fingers * UNIT_SWITCH_L)
+        edge = -self.switch_width / 2
+        self.strips, self.gates = [], []
+        for index, sd in enumerate(self.strip_sd):
+            self.strips.append(snap(edge + sd / 2))
+            edge += sd
+            if index < fingers:
+                self.gates.append(snap(edge + UNIT_SWITCH_L / 2))
+                edge += UNIT_SWITCH_L
         self.body = snap(UNIT_BIAS_L / UNIT_BIAS_BARS)
-        # Capm 1.05 off the centre line and 0.2 inside the plate's outer edge; plates 1.2 apart within and
-        # between units. The resistors clear the switch's diffusion by 1.0.
-        self.capm_inner = 1.05
+
+        # Each bottom plate stands on a met2 spine along the outer strip of its node, through two via2
+        # columns; the capm keeps 0.14 from them, and the plate stops 0.065 past them toward the centre.
+        # Comb fingers in met2 reach from each spine past the inner strips of its node.
+        outer = abs(self.strips[0])
+        self.spine_half = 0.34
+        self.capm_inner = snap(max(1.05, outer + 0.3 + 0.14))
+        self.plate_edge = snap(outer - 0.3 - 0.065)
+        self.comb_tip = snap(max(abs(x) for x in self.strips[1:-1]) + 0.16 * (max(self.metal_columns) - 1) + 0.16)
+        assert outer - self.spine_half - self.comb_tip >= 0.14, "comb finger too close to the other spine"
+        self.bus_inner = snap(self.capm_inner + BANK_BUS_SETBACK)
+
         self.bar_inner = snap(self.switch_width / 2 + 1.0)
         self.bar_pitch = 0.56
         bars_outer = self.bar_inner + (UNIT_BIAS_BARS - 1) * self.bar_pitch + RES_W
@@ -434,16 +466,101 @@ class UnitGeometry:
         self.res_bottom = 5.3
         self.bar_top = snap(self.res_bottom + self.body + 2 * HEAD)
         # The switch's diffusion stops 0.9 under the plate's top edge, which leaves room above it for
-        # the met1 from each bias resistor to its plate; the plate reaches below the lowest strap.
-        plate_height = max(side + 0.4, self.finger + 1.0)
+        # the met1 from each bias resistor to its outer strip. The plate holds only the capm: the spines
+        # carry the current along the strips.
+        plate_height = side + 0.4
         self.plate = (snap(self.bar_top - plate_height), self.bar_top)
+        self.capm_low = snap(self.plate[0] + 0.2 + (plate_height - 0.4 - side) / 2)
         self.switch_y = snap(self.bar_top - 0.9 - self.finger)
         self.pitch_y = snap(max(self.bar_top, self.switch_y + self.finger) + 0.6)
 
+        # Comb rows, p and n in turn, each over the strips' met1 with room for the via1 rows' enclosure.
+        # As many as fit 0.14 apart, then spread over the strips, since the gaps between fingers of
+        # opposite nodes couple them.
+        self.strip_ends = (snap(self.switch_y + 0.06), snap(self.switch_y + self.finger - 0.06))
+        margin = 0.16 * (COMB_ROWS - 1) + 0.075 + 0.085
+        low, high = self.strip_ends[0] + margin, self.strip_ends[1] - margin
+        count = int((high - low) / (COMB_HEIGHT + 0.14) + 1e-6) + 1
+        count -= count % 2
+        self.comb_rows = [snap(low + k * (high - low) / (count - 1)) for k in range(count)]
 
-def channel(draw, g):
-    """A unit's slice of the channel lines, with the substrate tie under vss."""
-    for index in range(len(LINE_NAMES)):
+
+def switch_row(draw, g, cx):
+    """The unit's switch on the centre line: diffusion, gates and each strip's contacts.
+
+    Returns an object with the strips' and gates' x and each strip's cut counts.
+    """
+    left = cx - g.switch_width / 2
+    y0, top = g.switch_y, snap(g.switch_y + g.finger)
+    draw.box("diff", left, y0, left + g.switch_width, top)
+    draw.box("nsdm", left - 0.125, y0 - 0.125, left + g.switch_width + 0.125, top + 0.125)
+    row = types.SimpleNamespace(strips=[snap(cx + offset) for offset in g.strips],
+                                gates=[snap(cx + offset) for offset in g.gates])
+    for x in row.gates:
+        draw.box("poly", x - UNIT_SWITCH_L / 2, y0 - 0.6, x + UNIT_SWITCH_L / 2, top + 0.2)
+    row.contacts = [strip_contacts(draw, x, y0, top, columns, metal)
+                    for x, columns, metal in zip(row.strips, g.columns, g.metal_columns)]
+    return row
+
+
+def via1_column(draw, x, low, high, columns=1):
+    """via1 cuts 0.32 apart from low to high over a met1 strip at x, columns side by side.
+    Returns the y of each row and the count."""
+    rows = int((high - low - 0.15) / 0.32 + 1e-6) + 1
+    start = snap((low + high - (rows - 1) * 0.32 - 0.15) / 2)
+    ys = [snap(start + 0.32 * k + 0.075) for k in range(rows)]
+    for y in ys:
+        for k in range(columns):
+            at = x + 0.32 * (k - (columns - 1) / 2)
+            draw.box("via1", at - 0.075, y - 0.075, at + 0.075, y + 0.075)
+    return ys, rows * columns
+
+
+def unit_top_plate(draw, x, y, side, clear):
+    """The top plate of a unit's MIM whose capm starts at (x, y): a met4 landing on via3 and a via4
+    array over it, whose met5 stops at clear on the side that faces the unit's centre line. Returns
+    the via3 and via4 counts.
+
+    Magic cannot stack a via4 on a via3 that lands on capm: the two contacts, each grown by its metal
+    enclosure, must not overlap, or the capm loses its connection to met4. So every via3 keeps 0.25
+    from every via4 cut, on whichever 0.4 um grid leaves the most.
+    """
+    landing = (x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
+    left, right = landing[0] + 0.19, landing[2] - 0.19
+    if clear < x + side / 2:
+        left = max(left, clear + 0.31)
+    else:
+        right = min(right, clear - 0.31)
+    draw.box("met4", *landing)
+    via4 = draw.via(4, left, landing[1] + 0.19, right, landing[3] - 0.19)
+    first_x, first_y, last_x, last_y = draw.last_cuts
+    holes = [(a - 0.25, b - 0.25, a + 1.05, b + 1.05) for a in frange(first_x, last_x - 0.8, 1.6)
+             for b in frange(first_y, last_y - 0.8, 1.6)]
+
+    def free(cut_x, cut_y):
+        return not any(x1 < cut_x + 0.2 - 1e-6 and cut_x < x2 - 1e-6 and y1 < cut_y + 0.2 - 1e-6 and cut_y < y2 - 1e-6
+                       for x1, y1, x2, y2 in holes)
+
+    best = []
+    for shift_x in (0.0, 0.1, 0.2, 0.3):
+        for shift_y in (0.0, 0.1, 0.2, 0.3):
+            cuts = [(cut_x, cut_y) for cut_x in frange(landing[0] + 0.065 + shift_x, landing[2] - 0.265, 0.4)
+                    for cut_y in frange(landing[1] + 0.065 + shift_y, landing[3] - 0.265, 0.4) if free(cut_x, cut_y)]
+            if len(cuts) > len(best):
+                best = cuts
+    for cut_x, cut_y in best:
+        draw.box("via3", cut_x, cut_y, cut_x + 0.2, cut_y + 0.2)
+    return len(best), via4
+
+
+def frange(start, stop, step):
+    """start, start + step, ... up to stop, on the drawing grid."""
+    return [snap(start + step * k) for k in range(int((stop - start) / step + 1e-6) + 1)]
+
+
+def channel(draw, g, lines=True):
+    """A unit's slice of the channel lines, with the substrate tie under vss; without lines, vss alone."""
+    for index in range(len(LINE_NAMES) if lines else 1):
         low = line_y(index)
         draw.box("met2", 0, low, g.pitch_x, low + (0.4 if index == 0 else 0.26))
     tap_strip(draw, "ptap", 0, 0.1, g.pitch_x, 0.51, abut=True)
@@ -451,28 +568,26 @@ def channel(draw, g):
         draw.via(1, x - 0.075, 0.225, x + 0.075, 0.375)
 
 
-def ring_unit(layout, name, geometry):
+def ring_unit(layout, name, geometry, lines=True):
     """A dummy of the outer ring: the unit's two MIMs with both plates on vss, its channel and its tie.
 
     The ring keeps the MIMs' surroundings even. It leaves out the switch and the resistors, which match
-    loosely, because their 19 devices a unit would only slow every simulation of the bank.
+    loosely, because their 19 devices a unit would only slow every simulation of the bank. Each capm
+    reaches its bottom plate through a short met4 strap instead of a full top plate, so the tank buses
+    that cross the ring rows see little of it. Without lines the channel holds vss alone.
     """
     draw = Drawing(layout, name)
     g = geometry
     cx = g.centre
-    channel(draw, g)
+    channel(draw, g, lines)
     plate_low, plate_high = g.plate
-    capm_low = snap(plate_low + 0.2 + (plate_high - plate_low - 0.4 - g.side) / 2)
     for sign in (-1, 1):
         inner = cx + sign * g.capm_inner
         x1, x2 = sorted((inner, inner + sign * g.side))
-        top = mim(draw, x1, capm_low, g.side)
+        mim(draw, x1, g.capm_low, g.side, landing=False)
         draw.box("met3", min(x1 - 0.2, cx + sign * 0.6), plate_low, max(x2 + 0.2, cx + sign * 0.6), plate_high)
-        x = cx + sign * 0.76
-        edge = top[2] if sign < 0 else top[0]
-        for y in (capm_low + 1.0, snap(capm_low + g.side / 2), capm_low + g.side - 1.0):
-            draw.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-            draw.box("met4", min(edge, x - 0.165), y - 0.165, max(edge, x + 0.165), y + 0.165)
+        dummy_strap(draw, cx + sign * 0.76, inner + sign * 0.4,
+                    (g.capm_low + 1.0, snap(g.capm_low + g.side / 2), g.capm_low + g.side - 1.0))
         # Bottom plate down to the vss line
         x, y = cx + sign * 0.765, plate_low + 0.3
         draw.via(2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
@@ -482,31 +597,57 @@ def ring_unit(layout, name, geometry):
     return draw
 
 
+def dummy_strap(draw, plate_x, capm_x, ys):
+    """Ties a dummy MIM's capm to its own bottom plate: at each y a via3 on the plate at plate_x and one
+    on the capm at capm_x, joined by met4."""
+    for y in ys:
+        for x in (plate_x, capm_x):
+            draw.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        draw.box("met4", min(plate_x, capm_x) - 0.165, y - 0.165, max(plate_x, capm_x) + 0.165, y + 0.165)
+
+
 def strip_shares(fingers):
     """Share of the switch's current that each diffusion strip carries, strips 0 to fingers."""
     return [sum(0 <= finger < fingers for finger in (strip - 1, strip)) / fingers for strip in range(fingers + 1)]
 
 
-def plate_series(row, net, straps, via_x):
-    """Series resistance from one plate's via2 to the switch channel, ohm, by part.
+def plate_series(g, row, net, stacks, via2):
+    """Series resistance from one bottom plate to the switch channel, ohm, by part.
 
-    Each strip's contact stack is weighed by the square of its share of the current, so the parts
-    add up to the loss of the whole path.
+    Each strip's contacts, vias and met1 are weighed by the square of its share of the current, and
+    each piece of comb finger by the square of the share that passes it, so the parts add up to the
+    loss of the whole path. stacks gives each strip's via1 count and the y of its via1 rows; via2
+    counts the spine's via2, which carry the whole current.
     """
     first = 0 if net == "p" else 1
+    own = list(range(first, len(row.strips), 2))
     shares = strip_shares(len(row.gates))
-    parts = dict.fromkeys(("licon", "mcon", "via1", "straps", "via2"), 0.0)
-    for strip in range(first, len(row.strips), 2):
+    parts = dict.fromkeys(("licon", "mcon", "strips", "via1", "comb", "via2"), 0.0)
+    low, high = g.strip_ends
+    for strip in own:
         weight = shares[strip] ** 2
-        contacts = row.contacts[strip]
-        via1 = sum(strap["via1"][(strip - first) // 2] for strap in straps)
-        strap = 1 / sum(strap["width"] / (SHEET_OHM["met2"] * max(abs(row.strips[strip] - via_x), strap["width"]))
-                        for strap in straps)
+        contacts, stack = row.contacts[strip], stacks[strip]
         parts["licon"] += weight * CUT_OHM["licon_ndiff"] / contacts["licon"]
         parts["mcon"] += weight * CUT_OHM["mcon"] / contacts["mcon"]
-        parts["via1"] += weight * CUT_OHM["via1"] / via1
-        parts["straps"] += weight * strap
-    parts["via2"] = CUT_OHM["via2"] / sum(strap["via2"] for strap in straps)
+        parts["via1"] += weight * CUT_OHM["via1"] / stack["via1"]
+        # met1 along the strip, fed evenly by the licon and drained at the via1 rows
+        width = 0.26 if g.metal_columns[strip] == 1 else 0.36 * (g.metal_columns[strip] - 1) + 0.23
+        ys = sorted(stack["rows"])
+        stretches = [ys[0] - low, high - ys[-1]] + [(b - a) / 2 for a, b in zip(ys, ys[1:]) for _ in range(2)]
+        loss = sum(stretch ** 3 for stretch in stretches) / (3 * (high - low) ** 2)
+        parts["strips"] += weight * SHEET_OHM["met1"] / width * loss
+
+    # Comb: from the spine's edge out, a finger's piece carries the shares of the strips beyond it
+    fingers = len(g.comb_rows) // 2
+    spine = row.strips[0] if net == "p" else row.strips[-1]
+    reached = sorted((abs(row.strips[strip] - spine), shares[strip]) for strip in own)
+    position = g.spine_half
+    for k, (distance, _) in enumerate(reached):
+        if distance > position:
+            beyond = sum(share for _, share in reached[k:])
+            parts["comb"] += SHEET_OHM["met2"] * (distance - position) / COMB_HEIGHT / fingers * beyond ** 2
+            position = distance
+    parts["via2"] = CUT_OHM["via2"] / via2
     return parts
 
 
@@ -529,9 +670,7 @@ def bank_unit(layout, name, geometry, bit):
         draw.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
     # Switch: strips p n p n, gates joined below the diffusion
-    left = cx - g.switch_width / 2
-    row = finger_row(draw, "nfet_01v8", left, g.switch_y, g.finger, UNIT_SWITCH_L, UNIT_SWITCH_FINGERS,
-                     gate_below=0.6, gate_above=0.2)
+    row = switch_row(draw, g, cx)
     strap_y = g.switch_y - 0.6
     pad = gate_strap(draw, row.gates[0] - UNIT_SWITCH_L / 2, row.gates[-1] + UNIT_SWITCH_L / 2, strap_y, [cx])[0]
     to_line(cx, pad[3], 0 if dummy else 1 + bit)
@@ -542,32 +681,47 @@ def bank_unit(layout, name, geometry, bit):
     for x in (cx - 0.55, cx + 0.55):
         draw.box("met1", x - 0.13, line_centre(0) - 0.16, x + 0.13, tie_low + 0.38)
         draw.box("via1", x - 0.075, line_centre(0) - 0.075, x + 0.075, line_centre(0) + 0.075)
-    nodes = {"p": row.strips[0::2], "n": row.strips[1::2]}
 
-    # MIMs: each bottom plate reaches 0.45 past its capm toward the centre, for the via2 and via3 columns
+    # MIMs: each bottom plate ends plate_edge off the centre line, over its spine
     plate_low, plate_high = g.plate
-    capm_low = snap(plate_low + 0.2 + (plate_high - plate_low - 0.4 - g.side) / 2)
-    tops = {}
+    via3, via4 = {}, {}
     for net, sign in (("p", -1), ("n", 1)):
         inner = cx + sign * g.capm_inner
-        outer = inner + sign * g.side
-        x1, x2 = sorted((inner, outer))
-        tops[net] = mim(draw, x1, capm_low, g.side)
-        top_cuts = {"via3": draw.last_count}
-        draw.box("met3", min(x1 - 0.2, cx + sign * 0.6), plate_low, max(x2 + 0.2, cx + sign * 0.6), plate_high)
+        x1, x2 = sorted((inner, inner + sign * g.side))
+        mim(draw, x1, g.capm_low, g.side, landing=False)
+        if not dummy:
+            via3[net], via4[net] = unit_top_plate(draw, x1, g.capm_low, g.side, cx + sign * g.bus_inner)
+        edge = cx + sign * g.plate_edge
+        draw.box("met3", min(x1 - 0.2, edge), plate_low, max(x2 + 0.2, edge), plate_high)
 
-    # Straps p n p n from the top join the strips of each node and reach the plates
-    via_x = {"p": cx - 0.765, "n": cx + 0.765}
-    straps = {"p": [], "n": []}
-    for fraction, net in ((0.375, "p"), (0.125, "n"), (-0.125, "p"), (-0.375, "n")):
-        y = snap(g.switch_y + g.finger / 2 + fraction * g.finger)
-        xs = nodes[net] + [via_x[net]]
-        draw.box("met2", min(xs) - 0.185, y - 0.2, max(xs) + 0.185, y + 0.2)
-        via1 = [draw.via(1, x - 0.075, y - 0.075, x + 0.075, y + 0.075) for x in nodes[net]]
-        straps[net].append({"width": 0.4, "via1": via1,
-                            "via2": draw.via(2, via_x[net] - 0.1, y - 0.1, via_x[net] + 0.1, y + 0.1)})
+    # Spines: met2 along each outer strip, a via1 column down to the strip and two via2 columns up to
+    # the plate
+    stacks = {index: {"via1": 0, "rows": []} for index in range(len(row.strips))}
+    spine_via2 = {}
+    for net, index in (("p", 0), ("n", len(row.strips) - 1)):
+        x = row.strips[index]
+        draw.box("met2", x - g.spine_half, min(g.strip_ends[0], plate_low + 0.065), x + g.spine_half,
+                 max(g.strip_ends[1], plate_high - 0.065))
+        ys, count = via1_column(draw, x, g.strip_ends[0] + 0.085, g.strip_ends[1] - 0.085)
+        stacks[index] = {"via1": count, "rows": ys}
+        spine_via2[net] = sum(draw.cuts("via2", x + offset - 0.1, plate_low + 0.165, x + offset + 0.1,
+                                        plate_high - 0.165, 0.2, 0.2) for offset in (-0.2, 0.2))
+
+    # Comb: met2 fingers from each spine across the switch in turn, with via1 rows wherever a finger
+    # crosses an inner strip of its own node
+    for k, y in enumerate(g.comb_rows):
+        sign = -1 if k % 2 == 0 else 1
+        spine = row.strips[0] if sign < 0 else row.strips[-1]
+        draw.box("met2", spine, y - COMB_HEIGHT / 2, cx - sign * g.comb_tip, y + COMB_HEIGHT / 2)
+        for index in range(k % 2, len(row.strips), 2):
+            if index in (0, len(row.strips) - 1):
+                continue
+            ys, count = via1_column(draw, row.strips[index], y - COMB_HEIGHT / 2 + 0.055,
+                                    y + COMB_HEIGHT / 2 - 0.055, g.metal_columns[index])
+            stacks[index]["via1"] += count
+            stacks[index]["rows"] += ys
     if not dummy:
-        draw.series = max((plate_series(row, net, straps[net], via_x[net]) for net in ("p", "n")),
+        draw.series = max((plate_series(g, row, net, stacks, spine_via2[net]) for net in ("p", "n")),
                           key=lambda parts: sum(parts.values()))
 
     # Bias resistors: bar 1 next to the switch, jumpers alternately below and above
@@ -580,20 +734,22 @@ def bank_unit(layout, name, geometry, bit):
             bars.append((x, poly_bar(draw, x, body_low, g.body)))
         xs = [x for x, _ in bars]
         resistor_cover(draw, min(xs), g.res_bottom, max(xs) + RES_W, g.bar_top)
+        # rpm runs on to the unit's edge, so that it merges with the rpm of a row turned to face this one
+        draw.box("rpm", min(xs) - 0.46, g.bar_top, max(xs) + RES_W + 0.46, g.pitch_y)
         for k in range(UNIT_BIAS_BARS - 1):
             lower = k % 2 == 0
             (xa, heads_a), (xb, heads_b) = bars[k], bars[k + 1]
             head = heads_a[0] if lower else heads_a[1]
             draw.box("li", min(xa, xb), head[1], max(xa, xb) + RES_W, head[3])
 
-        # Bar 1's upper head to its plate, over the top of the switch
+        # Bar 1's upper head to the outer strip of its node, over the top of the switch
         x, (lower, upper) = bars[0]
         draw.cuts("mcon", x + 0.09, upper[1] + 0.1, x + 0.26, upper[3] - 0.1, 0.17, 0.19)
         draw.box("met1", x + 0.03, upper[1] + 0.05, x + 0.32, upper[3] - 0.05)
         bridge = snap(g.switch_y + g.finger + 0.55)
-        draw.box("met1", min(x, via_x[net]), bridge - 0.2, max(x + RES_W, via_x[net]), bridge + 0.2)
-        draw.via(1, via_x[net] - 0.075, bridge - 0.075, via_x[net] + 0.075, bridge + 0.075)
-        draw.via(2, via_x[net] - 0.1, bridge - 0.1, via_x[net] + 0.1, bridge + 0.1)
+        strip = row.strips[0] if net == "p" else row.strips[-1]
+        draw.box("met1", min(x, strip - 0.13), bridge - 0.2, max(x + RES_W, strip + 0.13), bridge + 0.2)
+        draw.box("met1", strip - 0.13, g.switch_y + g.finger - 0.3, strip + 0.13, bridge + 0.2)
 
         # The last bar's lower head to the bias line
         x, (lower, upper) = bars[-1]
@@ -602,26 +758,16 @@ def bank_unit(layout, name, geometry, bit):
         to_line(x + RES_W / 2, lower[1] + 0.5, 0 if dummy else 6 + bit)
 
     if dummy:
-        # Straps, gate and both plates of a dummy go to vss
-        top_strap = snap(g.switch_y + g.finger / 2 + 0.375 * g.finger)
-        draw.box("met2", cx - 0.13, pad[1], cx + 0.13, top_strap + 0.2)
+        # A met2 line up the centre joins every comb finger to the gate pad, which sits on vss; each
+        # capm reaches its own plate through a met4 strap
+        draw.box("met2", cx - 0.16, pad[1], cx + 0.16, g.comb_rows[-1] + COMB_HEIGHT / 2)
         draw.via(1, cx - 0.075, pad[1] + 0.07, cx + 0.075, pad[3] - 0.07)
-        centre = g.switch_y + g.finger / 2
-        for net, sign in (("p", -1), ("n", 1)):
-            x = cx + sign * 0.76
-            edge = tops[net][2] if net == "p" else tops[net][0]
-            for offset in (-1.1, 0.0, 1.1):
-                y = snap(centre + offset)
-                draw.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-                draw.box("met4", min(edge, x - 0.165), y - 0.165, max(edge, x + 0.165), y + 0.165)
+        ys = (g.capm_low + 1.0, snap(g.capm_low + g.side / 2), g.capm_low + g.side - 1.0)
+        for sign in (-1, 1):
+            dummy_strap(draw, cx + sign * (g.plate_edge + 0.165), cx + sign * (g.capm_inner + 0.4), ys)
     else:
-        # Top plates up to the tank buses
-        for net in ("p", "n"):
-            x1, y1, x2, y2 = tops[net]
-            xm, ym = (x1 + x2) / 2, (y1 + y2) / 2
-            top_cuts[f"via4_{net}"] = draw.via(4, xm - 0.4, ym - 1.2, xm + 0.4, ym + 1.2)
-        draw.series["via3"] = CUT_OHM["via3"] / top_cuts["via3"]
-        draw.series["via4"] = CUT_OHM["via4"] / min(top_cuts["via4_p"], top_cuts["via4_n"])
+        draw.series["via3"] = CUT_OHM["via3"] / min(via3.values())
+        draw.series["via4"] = CUT_OHM["via4"] / min(via4.values())
     return draw
 
 
@@ -629,6 +775,14 @@ def bank_unit(layout, name, geometry, bit):
 
 SPINE_ORDER = ["vss"] + [name for k in range(5) for name in (f"gate{k}", f"bias{k}")]
 SPINE_PITCH = 1.0
+BANK_ROW_GAP = 0.45         # between rows whose channels face, to keep their substrate ties' psdm apart
+BANK_HEADER_GAP = 1.0       # from a tank header to the ring plates beside it
+# How far each tank header reaches past its ring row. tank_n's buses include the half buses at the
+# array's ends, whose two outer edges add about 7 fF of fringe to vss, so tank_p's header is taller
+# by as much to keep the two nets' wiring capacitance equal.
+BANK_HEADER_OUT = {"tank_p": 18.4, "tank_n": 10.0}
+BANK_PERIPHERY_GAP = 6.0    # from tank_n's header down to the drivers
+BANK_BUS_SETBACK = 1.85     # tank bus edge from the capm edge that faces the unit's switch
 
 
 def spine_x(name):
@@ -649,87 +803,150 @@ def bus_share(segments, units):
     return sum(ohm * beyond ** 2 for ohm, beyond in segments) / units
 
 
+class ArrayPlan:
+    """Where the rows and columns of the array sit. Odd columns are mirrored and odd rows turned upside
+    down, so neighbouring columns face each other with like MIMs and neighbouring rows face each other
+    with their plates or with their channels."""
+
+    def __init__(self, geometry):
+        self.g = geometry
+        self.rows, self.columns = len(BANK_MAP) + 2, len(BANK_MAP[0]) + 2
+
+    def origin(self, row):
+        return snap(row * self.g.pitch_y + BANK_ROW_GAP * (row // 2))
+
+    def x(self, column, x):
+        """A unit's own x in the array."""
+        return (column + 1) * self.g.pitch_x - x if column % 2 else column * self.g.pitch_x + x
+
+    def y(self, row, y):
+        """A unit's own y in the array."""
+        return self.origin(row) + self.g.pitch_y - y if row % 2 else self.origin(row) + y
+
+    def place(self, draw, cell, row, column):
+        flip_x, flip_y = column % 2 == 1, row % 2 == 1
+        # klayout mirrors at the x axis before it rotates
+        rotate = 180 if flip_x else 0
+        mirror = flip_x != flip_y
+        draw.place(cell, self.x(column, 0), self.y(row, 0), mirror=mirror, rotate=rotate)
+
+    def mark(self, row, column):
+        """Bit of a unit, None for a spare, or "ring"."""
+        if not (0 < row < self.rows - 1 and 0 < column < self.columns - 1):
+            return "ring"
+        mark = BANK_MAP[self.rows - 2 - row][column - 1]
+        return None if mark == "S" else int(mark)
+
+    def band(self, row, low, high):
+        return tuple(sorted((self.y(row, low), self.y(row, high))))
+
+
+def bus_ohm(y_from, y_to, width):
+    """Resistance of a met5 bus of the given width between two heights."""
+    return SHEET_OHM["met5"] * abs(y_to - y_from) / width
+
+
 def bank_array(layout, draw, geometry):
     """The 4 by 8 units inside a ring of dummies, their tank buses and the spine that joins the channels.
 
-    Returns the spine's lower end, which the drivers reach.
+    Returns the array's lowest edge and the top of each spine line.
     """
     g = geometry
+    plan = ArrayPlan(g)
     cells = {bit: bank_unit(layout, f"bank_unit_b{bit}", g, bit) for bit in range(5)}
     draw.unit_series = cells[0].series
     cells[None] = bank_unit(layout, "bank_unit_spare", g, None)
-    cells["ring"] = ring_unit(layout, "bank_unit_ring", g)
-    rows, columns = len(BANK_MAP) + 2, len(BANK_MAP[0]) + 2
+    ring = ring_unit(layout, "bank_unit_ring", g)
+    ring_row = ring_unit(layout, "bank_unit_ring_row", g, lines=False)
+    rows, columns = plan.rows, plan.columns
     counts = {bit: 0 for bit in range(5)}
     for row in range(rows):
         for column in range(columns):
-            inner = 0 < row < rows - 1 and 0 < column < columns - 1
-            mark = BANK_MAP[rows - 2 - row][column - 1] if inner else "ring"
-            bit = {"S": None, "ring": "ring"}[mark] if mark in ("S", "ring") else int(mark)
-            # Odd columns are mirrored, so neighbouring columns face each other with like buses and
-            # each unit's partner across the centre sees its own unit turned half a turn.
-            if column % 2:
-                draw.place(cells[bit], (column + 1) * g.pitch_x, row * g.pitch_y, mirror=True, rotate=180)
-            else:
-                draw.place(cells[bit], column * g.pitch_x, row * g.pitch_y)
+            mark = plan.mark(row, column)
+            if mark == "ring":
+                plan.place(draw, ring_row if row in (0, rows - 1) else ring, row, column)
+                continue
+            plan.place(draw, cells[mark], row, column)
 
             # Each unit's switch nodes are labelled with the schematic's instance name, so the
             # extracted netlist keeps them apart and a bench can probe every unit.
-            if bit in counts:
-                name = f"xunit{bit}_{counts[bit]}"
-                counts[bit] += 1
-                for node, sign in (("switch_p", -1), ("switch_n", 1)):
-                    local = g.centre + sign * (g.switch_width / 2 - SD / 2)
-                    x = (column + 1) * g.pitch_x - local if column % 2 else column * g.pitch_x + local
-                    draw.label("met1", f"{name}/{node}", x, row * g.pitch_y + g.switch_y + g.finger / 2)
-    width, height = columns * g.pitch_x, rows * g.pitch_y
+            if mark is not None:
+                name = f"xunit{mark}_{counts[mark]}"
+                counts[mark] += 1
+                for node, offset in (("switch_p", g.strips[0]), ("switch_n", g.strips[-1])):
+                    draw.label("met1", f"{name}/{node}", plan.x(column, g.centre + offset),
+                               plan.y(row, g.switch_y + g.finger / 2))
 
-    # Tank buses on met5, one a MIM column, tank_p's header above the array and tank_n's below it.
-    # The buses are the minimum 1.6 um wide and leave the dummy columns bare: at 4 um over every
-    # column, all drawn alike, they put 136 fF between tank_p and tank_n and 110 fF from each to vss.
-    headers = {"tank_p": (height + 1.6, height + 3.6), "tank_n": (-3.6, -1.6)}
-    for column in range(1, columns - 1):
-        for net, sign in (("tank_p", -1), ("tank_n", 1)):
-            sign = -sign if column % 2 else sign
-            x = column * g.pitch_x + g.centre + sign * (g.capm_inner + g.side / 2)
-            low, high = (g.pitch_y, headers[net][1]) if net == "tank_p" else (headers[net][0], height - g.pitch_y)
-            draw.box("met5", x - 0.8, low, x + 0.8, high)
+    # Tank buses: one met5 bus for each pair of facing MIM columns of one net, from capm edge to capm
+    # edge, and half of one at each end of the array. tank_p's buses rise into a header in the top
+    # ring row and tank_n's fall into one in the bottom ring row, past the ring plates, so both nets
+    # see the same wire.
+    plate_rows = {row: plan.band(row, *g.plate) for row in range(rows)}
+    array_rows = range(1, rows - 1)
+    top_ring = plate_rows[rows - 1]
+    bottom_ring = plate_rows[0]
+    top = plan.origin(rows - 1) + g.pitch_y
+    headers = {"tank_p": (top_ring[1] + BANK_HEADER_GAP, top + BANK_HEADER_OUT["tank_p"]),
+               "tank_n": (-BANK_HEADER_OUT["tank_n"], bottom_ring[0] - BANK_HEADER_GAP)}
+    reach = {"tank_p": (plate_rows[1][0], headers["tank_p"][0]),
+             "tank_n": (headers["tank_n"][1], plate_rows[rows - 2][1])}
+    buses = {"tank_p": [], "tank_n": []}
+    for boundary in range(1, columns):
+        sides = []
+        if boundary - 1 >= 1:
+            sides.append((boundary - 1, "p" if (boundary - 1) % 2 else "n"))
+        if boundary <= columns - 2:
+            sides.append((boundary, "n" if boundary % 2 else "p"))
+        net = "tank_" + sides[0][1]
+        assert all("tank_" + side == net for _, side in sides)
+        x = boundary * g.pitch_x
+        reach_x = g.centre - g.bus_inner
+        edge_x = g.centre - g.capm_inner - g.side
+        left = x - reach_x if boundary - 1 >= 1 else x + edge_x
+        right = x + reach_x if boundary <= columns - 2 else x - edge_x
+        plates = [plan.y(row, sum(g.plate) / 2) for row in array_rows for column, _ in sides
+                  if plan.mark(row, column) is not None]
+        draw.box("met5", left, reach[net][0], right, reach[net][1])
+        buses[net].append({"x": (left + right) / 2, "width": right - left, "plates": plates})
+    width = columns * g.pitch_x
     for net, (low, high) in headers.items():
         draw.box("met5", g.pitch_x, low, width - g.pitch_x, high)
         draw.label("met5", net, width / 2, (low + high) / 2)
 
-    # Bus resistance of one unit, fed at the header's label, met5 1.6 um wide over each column
-    units = {column: [row for row in range(1, rows - 1) if BANK_MAP[rows - 2 - row][column - 1] != "S"]
-             for column in range(1, columns - 1)}
+    # Bus resistance of one unit, fed at the header's label: each bus from the header to its plates,
+    # then the header from the label to each bus
+    units = sum(len(bus["plates"]) for bus in buses["tank_p"])
     shares = []
     for net, (low, high) in headers.items():
-        feed = ((width / 2, (low + high) / 2))
-        columns_at, segments = [], []
-        for column, column_rows in units.items():
-            sign = -1 if net == "tank_p" else 1
-            sign = -sign if column % 2 else sign
-            x = column * g.pitch_x + g.centre + sign * (g.capm_inner + g.side / 2)
-            plates = sorted((abs(row * g.pitch_y + sum(g.plate) / 2 - feed[1]) for row in column_rows))
-            along = [plates[0]] + [b - a for a, b in zip(plates, plates[1:])]
-            segments += [(SHEET_OHM["met5"] * length / 1.6, len(plates) - k) for k, length in enumerate(along)]
-            columns_at.append((x, len(plates)))
+        edge = low if net == "tank_p" else high
+        segments = []
+        for bus in buses[net]:
+            plates = sorted(bus["plates"], key=lambda y: abs(y - edge))
+            for k, (a, b) in enumerate(zip([edge] + plates, plates)):
+                segments.append((bus_ohm(a, b, bus["width"]), len(plates) - k))
         for side in (-1, 1):
-            reached = sorted(((side * (x - feed[0]), count) for x, count in columns_at if side * (x - feed[0]) > 0))
+            reached = sorted((side * (bus["x"] - width / 2), len(bus["plates"])) for bus in buses[net]
+                             if side * (bus["x"] - width / 2) > 0)
             ends = [0.0] + [distance for distance, _ in reached]
             for k in range(len(reached)):
                 beyond = sum(count for _, count in reached[k:])
-                segments.append((SHEET_OHM["met5"] * (ends[k + 1] - ends[k]) / (high - low), beyond))
-        shares.append(bus_share(segments, sum(len(rows_) for rows_ in units.values())))
+                segments.append((bus_ohm(ends[k], ends[k + 1], high - low), beyond))
+        shares.append(bus_share(segments, units))
     draw.bus_ohm = max(shares)
 
-    # Channel lines run on into the spine; each spine line picks up its own line in every row
+    # Channel lines run on into the spine; each spine line picks up its own line in every row, and
+    # the ring rows carry vss alone
     left = spine_x(SPINE_ORDER[-1]) - 0.5
+    tops = {}
     for row in range(rows):
-        for index, name in enumerate(LINE_NAMES):
-            low = row * g.pitch_y + line_y(index)
-            draw.box("met2", left, low, 0, low + (0.4 if index == 0 else 0.26))
-            line_via(draw, spine_x(name), row * g.pitch_y + line_centre(index))
-    return width, height
+        names = LINE_NAMES[:1] if row in (0, rows - 1) else LINE_NAMES
+        for index, name in enumerate(names):
+            low = line_y(index)
+            draw.box("met2", left, plan.y(row, low), 0, plan.y(row, low + (0.4 if index == 0 else 0.26)))
+            centre = plan.y(row, line_centre(index))
+            line_via(draw, spine_x(name), centre)
+            tops[name] = max(tops.get(name, centre), centre)
+    return headers["tank_n"][0], {name: snap(top + 0.2) for name, top in tops.items()}
 
 
 # Bank periphery: bit drivers, enable buffer, divider and decap in one row below the array
@@ -861,7 +1078,8 @@ def decap(draw, x, y0, pins):
 
 
 def periphery(draw, x0, y0, spine_top):
-    """The drivers, the enable buffer, the divider and the decap, left to right from x0, vss rail at y0."""
+    """The drivers, the enable buffer, the divider and the decap, left to right from x0, vss rail at y0.
+    spine_top gives the top of each spine line."""
     pins = {}
     slot = 0
     for group in [select_devices(k) for k in range(5)] + [ENABLE_BUFFER]:
@@ -884,7 +1102,7 @@ def periphery(draw, x0, y0, spine_top):
         draw.box("met2", min(ends) - 0.2, y - 0.13, max(ends) + 0.2, y + 0.13)
         if net in SPINE_ORDER:
             line_via(draw, spine_x(net), y)
-            draw.box("met3", spine_x(net) - 0.25, y - 0.165, spine_x(net) + 0.25, spine_top)
+            draw.box("met3", spine_x(net) - 0.25, y - 0.165, spine_x(net) + 0.25, spine_top[net])
         if net.startswith("code") and not net.startswith("code_b") or net == "enable":
             draw.label("met2", net, min(xs), y)
 
@@ -894,7 +1112,7 @@ def periphery(draw, x0, y0, spine_top):
     tap_strip(draw, "ntap", x0, y0 + P_RAIL, x0 + slot * DEVICE_PITCH, y0 + P_RAIL + 0.41)
     draw.box("nwell", x0 - 0.5, y0 + P_BOTTOM - 0.7, x0 + slot * DEVICE_PITCH + 0.5, y0 + P_RAIL + 0.8)
     vss_x = spine_x("vss")
-    draw.box("met3", vss_x - 0.25, y0 + 0.1, vss_x + 0.25, spine_top)
+    draw.box("met3", vss_x - 0.25, y0 + 0.1, vss_x + 0.25, spine_top["vss"])
     draw.via(2, vss_x - 0.1, y0 + 0.1, vss_x + 0.1, y0 + 0.3)
     draw.via(1, vss_x - 0.075, y0 + 0.13, vss_x + 0.075, y0 + 0.28)
     draw.label("met1", "vss", (left + right) / 2, y0 + 0.2)
@@ -904,14 +1122,14 @@ def periphery(draw, x0, y0, spine_top):
 
 def bank(layout, geometry):
     draw = Drawing(layout, "abelia_bank")
-    width, height = bank_array(layout, draw, geometry)
-    y0 = -6.0 - (P_RAIL + 0.8)
-    spine_top = (len(BANK_MAP) + 1) * geometry.pitch_y + line_centre(len(LINE_NAMES) - 1) + 0.2
+    bottom, spine_top = bank_array(layout, draw, geometry)
+    y0 = bottom - BANK_PERIPHERY_GAP - (P_RAIL + 0.8)
     periphery(draw, 0.0, y0, spine_top)
 
     # One plate's series resistance: channel side below the MIM, tank side above it
     parts = dict(draw.unit_series, buses=draw.bus_ohm)
-    draw.series = dict(parts, mim_bottom=sum(parts[key] for key in ("licon", "mcon", "via1", "straps", "via2")),
+    bottom_parts = ("licon", "mcon", "strips", "via1", "via2", "comb")
+    draw.series = dict(parts, mim_bottom=sum(parts[key] for key in bottom_parts),
                        mim_top=sum(parts[key] for key in ("via3", "via4", "buses")))
     return draw
 
@@ -953,8 +1171,8 @@ def probe_unit(layout, geometry):
     for k in range(1, 5):
         top.label("met2", f"gate{k}", 0.3, line_centre(1 + k))
         top.label("met2", f"bias{k}", 0.3, line_centre(6 + k))
-    top.label("met1", "switch_p", cx - geometry.switch_width / 2 + SD / 2, g.switch_y + g.finger / 2)
-    top.label("met1", "switch_n", cx + geometry.switch_width / 2 - SD / 2, g.switch_y + g.finger / 2)
+    top.label("met1", "switch_p", cx + g.strips[0], g.switch_y + g.finger / 2)
+    top.label("met1", "switch_n", cx + g.strips[-1], g.switch_y + g.finger / 2)
     return top
 
 
