@@ -780,7 +780,7 @@ BANK_HEADER_GAP = 1.0       # from a tank header to the ring plates beside it
 # How far each tank header reaches past its ring row. tank_n's buses include the half buses at the
 # array's ends, whose two outer edges add about 7 fF of fringe to vss, so tank_p's header is taller
 # by as much to keep the two nets' wiring capacitance equal.
-BANK_HEADER_OUT = {"tank_p": 18.4, "tank_n": 10.0}
+BANK_HEADER_OUT = {"tank_p": 9.2, "tank_n": 2.0}
 BANK_PERIPHERY_GAP = 6.0    # from tank_n's header down to the drivers
 BANK_BUS_SETBACK = 1.85     # tank bus edge from the capm edge that faces the unit's switch
 
