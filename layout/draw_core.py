@@ -448,7 +448,8 @@ class UnitGeometry:
 
         # Each bottom plate stands on a met2 spine along the outer strip of its node, through two via2
         # columns; the capm keeps 0.14 from them, and the plate stops 0.065 past them toward the centre.
-        # Comb fingers in met2 reach from each spine past the inner strips of its node.
+        # Comb fingers in met2 reach from each spine past the inner strips of its node. No met3 crosses
+        # the centre line, because Magic wants 1.34 from a capm to any met3 but its own plate.
         outer = abs(self.strips[0])
         self.spine_half = 0.34
         self.capm_inner = snap(max(1.05, outer + 0.3 + 0.14))
@@ -782,7 +783,10 @@ BANK_HEADER_GAP = 1.0       # from a tank header to the ring plates beside it
 # by as much to keep the two nets' wiring capacitance equal.
 BANK_HEADER_OUT = {"tank_p": 9.2, "tank_n": 2.0}
 BANK_PERIPHERY_GAP = 6.0    # from tank_n's header down to the drivers
-BANK_BUS_SETBACK = 1.85     # tank bus edge from the capm edge that faces the unit's switch
+# Tank buses stop this far short of the capm edge that faces the unit's switch, where the buses of
+# the two nets face each other. Drawn to the capm edge they put 37 fF between tank_p and tank_n,
+# against 20 fF here.
+BANK_BUS_SETBACK = 1.85
 
 
 def spine_x(name):
