@@ -1,17 +1,19 @@
 * abelia_bank: 5-bit binary switched MIM bank of the tank
 
 * Unit cell: MIM, switch, MIM
-* The 5.4 um unit gives about 25 fF of differential step, enough to cover the band at
-* both passive crossings against the core's fixed share, with the drawn parasitics. The
-* switch width trades Q against span: 19.5 um keeps Q at code 31 near 48 at ss_cold, the
-* lowest corner.
-.subckt abelia_bank_unit tank_p tank_n gate bias vss w_mim=5.4 l_mim=5.4
+* The 4.95 um MIM gives about 18 fF of differential step at tt, so one code near 2.44 GHz
+* moves the tank by about 19 MHz, and the band still covers both passive crossings.
+* The switch keeps its 19.5 um: its junctions hold the off-state capacitance, and a
+* switch shrunk with the MIM would lift code 31 over 2.30 GHz at ss_cold_lowrc.
+.subckt abelia_bank_unit tank_p tank_n gate bias vss w_mim=4.95 l_mim=4.95
 xcap_p tank_p switch_p sky130_fd_pr__cap_mim_m3_1 w={w_mim} l={l_mim}
 xcap_n tank_n switch_n sky130_fd_pr__cap_mim_m3_1 w={w_mim} l={l_mim}
 
-* Three fingers give both switch nodes the same junction (one end, one shared diffusion)
+* Three fingers give both switch nodes the same junction (one end, one shared diffusion).
+* The shared diffusions are 0.67 wide for two licon columns each, which take the contact
+* loss from 5.4 to 3.2 ohm a plate for 2.2 um2 more junction on each node.
 xswitch switch_p gate switch_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=19.5 nf=3
-+ ad=3.77 as=3.77 pd=25.76 ps=25.76
++ ad=6.5 as=6.5 pd=28 ps=28
 
 * Bias resistors, about 81k a side
 * One 80 um bar a side. Four 20 um bars would model the bar's distributed RC more
