@@ -22,29 +22,39 @@ fingers a side, L 0.15) at the bottom and the pfet_01v8_lvt pair (36 fingers a
 side, L 0.35) at the top. Two fingers share a drain, and the pairs of fingers
 run A B B A along the row, so each side's centroid is the row's centre. A
 dummy gate at each end is tied to the row's source rail together with both
-strips beside it, so LVS drops it.
+strips beside it, so LVS drops it. Each row sits in a guard ring of its own: a
+closed ptap ring on vss round the nmos pair and a closed ntap ring on vdd
+inside the pmos pair's n-well. Both rings carry licon, li, mcon and met1 all
+round, so nothing leaves a ring on met1; only the met3 straps cross them.
 
-Sources leave the row away from the middle, to the tail bus (nmos) or the vdd
-bus (pmos). Each row's drains land on two met2 buses over the diffusion, and
-its gate straps on two met2 buses in the middle. The order of the buses is
-mirrored between the rows with tank_p and tank_n swapped, and met3 straps join
-each tank net's buses across both rows. Two met4 buses over the middle carry
-the tank ports. A substrate tie runs under the tail bus and a well tie above
-the vdd bus.
+Every gate is strapped at both ends of its fingers. On the nmos row the two
+pairs of a double (four fingers of one device) share one poly strap at each
+end, 1.71 um wide with three rows of five licons, and the single pair at each
+end of the row has three rows of two. On the pmos row each pair has a strap at
+each end with one row of three licons. At each end of a row the pads of one
+tank net climb on short met2 stubs over a source strip to the drain bus of
+their own net, and the other net's pads join a met1 gate bus beyond them, so no
+pad crosses a bus of the other tank net. The drain and source buses run over
+the diffusion. Four met3 straps over the nmos row, in the order p n n p, tie
+both rows to the two met4 tank ports.
 
-Buses of opposite tank nets are kept narrow and apart, because every fF between
-tank_p and tank_n counts in full in the tank. The first draw had them 2 um wide
-and 0.6 um apart, which gave 11.9 fF between the tank nets in the slice below
-against 7.4 fF now.
+Buses of opposite tank nets are kept narrow and apart, because every fF
+between tank_p and tank_n counts in full in the tank. The first draw with
+contacts at both ends put a gate bus of each net at each end, so every pad of
+the outer net crossed the inner bus of the other, and it added 45 and 37 fF to
+the tank nets (``failures.rst``). Magic's netlist of the core now carries
+118.4 fF on tank_p and 118.7 fF on tank_n (115.8 and 114.4 fF with one-ended
+gates), 43.4 fF of it between the two (50.2 fF before), from ``make extract``
+on the merged drawing.
 
 =======  =====  ================================================
 Port     Metal  Where
 =======  =====  ================================================
-tank_p   met4   lower bus over the middle
-tank_n   met4   upper bus over the middle
-tail     met2   bus under the nmos row
-vdd      met2   bus over the pmos row, tied to the well
-vss      met1   substrate tie under the tail bus
+tank_p   met4   bus just above the nmos row
+tank_n   met4   bus just below the pmos row
+tail     met2   source bus over the nmos diffusion
+vdd      met2   source bus over the pmos diffusion, tied to the ntap ring
+vss      met1   ptap ring round the nmos pair
 =======  =====  ================================================
 
 Bank
