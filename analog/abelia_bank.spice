@@ -10,10 +10,11 @@ xcap_p tank_p switch_p sky130_fd_pr__cap_mim_m3_1 w={w_mim} l={l_mim}
 xcap_n tank_n switch_n sky130_fd_pr__cap_mim_m3_1 w={w_mim} l={l_mim}
 
 * Three fingers give both switch nodes the same junction (one end, one shared diffusion).
-* The shared diffusions are 0.67 wide for two licon columns each, which take the contact
-* loss from 5.4 to 3.2 ohm a plate for 2.2 um2 more junction on each node.
+* The shared diffusions hold two licon columns each, which take the contact loss from
+* 5.4 to 3.2 ohm a plate. Every diffusion is drawn to the licon rules and no wider (licon
+* 0.055 from the gates), so the shared ones are 0.62 wide and the ends 0.265.
 xswitch switch_p gate switch_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=19.5 nf=3
-+ ad=6.5 as=6.5 pd=28 ps=28
++ ad=5.75 as=5.75 pd=27.77 ps=27.77
 
 * Bias resistors, about 81k a side
 * One 80 um bar a side. Four 20 um bars would model the bar's distributed RC more

@@ -21,7 +21,10 @@ UNIT_SWITCH_W = 19.5       # nfet_01v8 switch, total width
 UNIT_SWITCH_L = 0.15
 UNIT_SWITCH_FINGERS = 3
 UNIT_INNER_LICON = 2       # licon columns on each inner strip, which carries two fingers' current
-UNIT_INNER_MCON = 1        # mcon columns, and via1 columns, on each inner strip
+UNIT_GATE_CLEAR = 0.055    # licon to gate in the switch (licon.11)
+UNIT_DIFF_ENCLOSURE = 0.04 # diffusion past the licon of an outer strip (licon.5)
+UNIT_SPINE_VIA2 = 1        # via2 columns from each spine up to its plate
+UNIT_CAPM_INNER = 1.5      # capm's inner edge off the centre line at least; it sets the array's pitch
 UNIT_BIAS_L = 80.0         # res_high_po w 0.35, one a side
 UNIT_BIAS_BARS = 7         # odd, so the bias end lands at the channel
 RES_W = 0.35
@@ -671,8 +674,14 @@ def line_centre(index):
     return snap(0.3 if index == 0 else line_y(index) + 0.13)
 
 
-COMB_ROWS = 4               # via1 rows in each comb finger
-COMB_HEIGHT = snap(0.32 * (COMB_ROWS - 1) + 0.15 + 2 * 0.055)   # the rows and their met2 enclosure
+COMB_END_ROWS = 4           # via1 rows in a comb finger past the end of the diffusion
+COMB_MIDDLE_ROWS = 4        # and in one across the strips
+COMB_MIDDLE = (1 / 3, 2 / 3)    # heights of the n and p fingers across the strips, as parts of the strip
+
+
+def comb_height(rows):
+    """A comb finger's met2 over its via1 rows, 0.32 apart, with 0.055 of enclosure."""
+    return snap(0.32 * (rows - 1) + 0.15 + 2 * 0.055)
 
 
 class UnitGeometry:
@@ -684,32 +693,39 @@ class UnitGeometry:
         self.finger = snap(UNIT_SWITCH_W / UNIT_SWITCH_FINGERS)
 
         # Switch strips, as offsets from the centre line: the inner strips carry a finger on each side,
-        # so they get UNIT_INNER_LICON columns of licon and grow 0.34 um for each column past the first
+        # so they get UNIT_INNER_LICON columns of licon. Every strip is drawn to the licon rules and no
+        # wider, since its junction loads the off switch: licon.11 from each gate, licon.5 from the
+        # diffusion's outer edges. strips holds the centre of each strip's contacts.
         fingers = UNIT_SWITCH_FINGERS
-        inner = snap(SD + 0.34 * (UNIT_INNER_LICON - 1))
-        self.strip_sd = [SD] + [inner] * (fingers - 1) + [SD]
+        inner = snap(0.34 * UNIT_INNER_LICON - 0.17 + 2 * UNIT_GATE_CLEAR)
+        outer = snap(0.17 + UNIT_GATE_CLEAR + UNIT_DIFF_ENCLOSURE)
+        self.strip_sd = [outer] + [inner] * (fingers - 1) + [outer]
         self.columns = [1] + [UNIT_INNER_LICON] * (fingers - 1) + [1]
-        self.metal_columns = [1] + [UNIT_INNER_MCON] * (fingers - 1) + [1]
         self.switch_width = snap(sum(self.strip_sd) + fingers * UNIT_SWITCH_L)
         edge = -self.switch_width / 2
         self.strips, self.gates = [], []
         for index, sd in enumerate(self.strip_sd):
-            self.strips.append(snap(edge + sd / 2))
+            shift = (UNIT_GATE_CLEAR - UNIT_DIFF_ENCLOSURE) / 2
+            offset = {0: -shift, fingers: shift}.get(index, 0)
+            self.strips.append(snap(edge + sd / 2 + offset))
             edge += sd
             if index < fingers:
                 self.gates.append(snap(edge + UNIT_SWITCH_L / 2))
                 edge += UNIT_SWITCH_L
         self.body = snap(UNIT_BIAS_L / UNIT_BIAS_BARS)
 
-        # Each bottom plate stands on a met2 spine along the outer strip of its node, through two via2
-        # columns; the capm keeps 0.14 from them, and the plate stops 0.065 past them toward the centre.
+        # Each bottom plate stands on a met2 spine along the outer strip of its node, through a via2
+        # column; the capm keeps 0.14 from it, and the plate stops 0.065 past it toward the centre.
         # Comb fingers in met2 reach from each spine past the inner strips of its node. No met3 crosses
         # the centre line, because Magic wants 1.34 from a capm to any met3 but its own plate.
         outer = abs(self.strips[0])
-        self.spine_half = 0.34
-        self.capm_inner = snap(max(1.05, outer + 0.3 + 0.14))
-        self.plate_edge = snap(outer - 0.3 - 0.065)
-        self.comb_tip = snap(max(abs(x) for x in self.strips[1:-1]) + 0.16 * (max(self.metal_columns) - 1) + 0.16)
+        self.spine_via2 = [snap(0.4 * (k - (UNIT_SPINE_VIA2 - 1) / 2)) for k in range(UNIT_SPINE_VIA2)]
+        reach = max(self.spine_via2) + 0.1
+        self.spine_half = snap(reach + 0.04)
+        self.riser_half = snap(reach + 0.065)
+        self.capm_inner = snap(max(UNIT_CAPM_INNER, outer + reach + 0.14))
+        self.plate_edge = snap(outer - reach - 0.065)
+        self.comb_tip = snap(max(abs(x) for x in self.strips[1:-1]) + 0.16)
         assert outer - self.spine_half - self.comb_tip >= 0.14, "comb finger too close to the other spine"
         self.bus_inner = snap(self.capm_inner + BANK_BUS_SETBACK)
 
@@ -730,15 +746,34 @@ class UnitGeometry:
         self.switch_y = snap(self.bar_top - 0.9 - self.finger)
         self.pitch_y = snap(max(self.bar_top, self.switch_y + self.finger) + 0.6)
 
-        # Comb rows, p and n in turn, each over the strips' met1 with room for the via1 rows' enclosure.
-        # As many as fit 0.14 apart, then spread over the strips, since the gaps between fingers of
-        # opposite nodes couple them.
+        # Comb: one finger of each node past an end of the diffusion, p below and n above, and one
+        # across the strips, n low and p high. Each inner strip is taken out at both ends of its own
+        # span. Its met1 stops under the other node's fingers, which takes about 0.1 fF of coupling
+        # off each, and runs on past the diffusion to its own node's end finger.
+        assert fingers == 3, "the comb serves one inner strip a node"
         self.strip_ends = (snap(self.switch_y + 0.06), snap(self.switch_y + self.finger - 0.06))
-        margin = 0.16 * (COMB_ROWS - 1) + 0.075 + 0.085
-        low, high = self.strip_ends[0] + margin, self.strip_ends[1] - margin
-        count = int((high - low) / (COMB_HEIGHT + 0.14) + 1e-6) + 1
-        count -= count % 2
-        self.comb_rows = [snap(low + k * (high - low) / (count - 1)) for k in range(count)]
+        low, high = self.strip_ends
+        top = snap(self.switch_y + self.finger)
+        end, middle = comb_height(COMB_END_ROWS), comb_height(COMB_MIDDLE_ROWS)
+        across = [snap(low + (high - low) * part - middle / 2) for part in COMB_MIDDLE]
+        self.comb = [(snap(self.switch_y - end), self.switch_y, 0), (across[0], snap(across[0] + middle), 1),
+                     (across[1], snap(across[1] + middle), 0), (top, snap(top + end), 1)]
+        assert self.comb[-1][1] + 0.07 <= self.pitch_y, "end finger too close to the unit's edge"
+
+        # met1 over the strips; an inner strip's runs 0.085 past the via1 rows of its own fingers
+        self.strip_metal = [[(low, high)] for _ in self.strips]
+        for index in (1, 2):
+            own = [(snap(a - 0.03), snap(b + 0.03)) for a, b, node in self.comb if node == index % 2]
+            pieces = [(min([low] + [a for a, _ in own]), max([high] + [b for _, b in own]))]
+            for a, b, node in self.comb:
+                if node != index % 2:
+                    pieces = [(start, stop) for first, last in pieces
+                              for start, stop in ((first, min(last, a)), (max(first, b), last)) if stop > start]
+            self.strip_metal[index] = pieces
+        self.strap_y = snap(self.switch_y - end - 0.5)
+        self.spine_ends = [min([low] + [a for a, _, owner in self.comb if owner == node]) for node in (0, 1)]
+        self.spine_tops = [max([high, self.plate[1] - 0.065] + [b for _, b, owner in self.comb if owner == node])
+                           for node in (0, 1)]
 
 
 def switch_row(draw, g, cx):
@@ -753,23 +788,39 @@ def switch_row(draw, g, cx):
     row = types.SimpleNamespace(strips=[snap(cx + offset) for offset in g.strips],
                                 gates=[snap(cx + offset) for offset in g.gates])
     for x in row.gates:
-        draw.box("poly", x - UNIT_SWITCH_L / 2, y0 - 0.6, x + UNIT_SWITCH_L / 2, top + 0.2)
-    row.contacts = [strip_contacts(draw, x, y0, top, columns, metal)
-                    for x, columns, metal in zip(row.strips, g.columns, g.metal_columns)]
+        draw.box("poly", x - UNIT_SWITCH_L / 2, g.strap_y, x + UNIT_SWITCH_L / 2, top + 0.2)
+    row.contacts = [switch_strip(draw, x, y0, top, columns, pieces)
+                    for x, columns, pieces in zip(row.strips, g.columns, g.strip_metal)]
     return row
 
 
-def via1_column(draw, x, low, high, columns=1):
-    """via1 cuts 0.32 apart from low to high over a met1 strip at x, columns side by side.
-    Returns the y of each row and the count."""
+def switch_strip(draw, x, y0, y1, columns, pieces):
+    """licon columns 0.34 apart and li over one switch strip, and a 0.26 um met1 strip over each of
+    pieces (low, high) with the mcons that fit under it. Returns the cut counts."""
+    low, high = y0 + 0.06, y1 - 0.06
+    licon_at = [snap(x + 0.34 * (k - (columns - 1) / 2)) for k in range(columns)]
+    count = sum(draw.cuts("licon", at - 0.085, low, at + 0.085, high, 0.17, 0.17) for at in licon_at)
+    span = (count // columns - 1) * 0.34 + 0.17
+    start = snap((low + high - span) / 2)
+    half = licon_at[-1] - x + 0.085
+    draw.box("li", x - half, start - 0.08, x + half, start + span + 0.08)
+    vias = 0
+    for a, b in pieces:
+        draw.box("met1", x - 0.13, a, x + 0.13, b)
+        first, last = max(a + 0.06, start), min(b - 0.06, start + span)
+        if last - first >= 0.17:
+            vias += draw.cuts("mcon", x - 0.085, first, x + 0.085, last, 0.17, 0.19)
+    return {"licon": count, "mcon": vias}
+
+
+def via1_column(draw, x, low, high):
+    """via1 cuts 0.32 apart from low to high over a met1 strip at x. Returns the y of each cut and the count."""
     rows = int((high - low - 0.15) / 0.32 + 1e-6) + 1
     start = snap((low + high - (rows - 1) * 0.32 - 0.15) / 2)
     ys = [snap(start + 0.32 * k + 0.075) for k in range(rows)]
     for y in ys:
-        for k in range(columns):
-            at = x + 0.32 * (k - (columns - 1) / 2)
-            draw.box("via1", at - 0.075, y - 0.075, at + 0.075, y + 0.075)
-    return ys, rows * columns
+        draw.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    return ys, rows
 
 
 def unit_top_plate(draw, x, y, side, clear):
@@ -867,42 +918,67 @@ def strip_shares(fingers):
     return [sum(0 <= finger < fingers for finger in (strip - 1, strip)) / fingers for strip in range(fingers + 1)]
 
 
-def plate_series(g, row, net, stacks, via2):
+def strip_ohm(span, pieces, drains, li_width, step=0.01):
+    """Loss in one switch strip's li and met1 for a unit current fed evenly along span and taken out at
+    the via1 rows (drains, grouped by comb finger), ohm, and the share of the current in each group.
+
+    The met1 (0.26 um) and the li under it are one conductor where both are drawn, and the li alone
+    carries the current across the gaps in the met1.
+    """
+    ends = [span[0], span[1]] + [y for piece in pieces for y in piece]
+    ys = numpy.arange(min(ends), max(ends) + step / 2, step)
+    li = (ys > span[0] - step / 2) & (ys < span[1] + step / 2)
+    metal = numpy.zeros(len(ys), bool)
+    for a, b in pieces:
+        metal |= (ys > a - step / 2) & (ys < b + step / 2)
+    both = lambda mask: mask[:-1] & mask[1:]
+    link = both(li) * li_width / (SHEET_OHM["li"] * step) + both(metal) * 0.26 / (SHEET_OHM["met1"] * step)
+    laplacian = numpy.zeros((len(ys), len(ys)))
+    for k, conductance in enumerate(link):
+        laplacian[k:k + 2, k:k + 2] += conductance * numpy.array([[1, -1], [-1, 1]])
+    feed = li / li.sum()
+    taps = [[int(numpy.argmin(abs(ys - y))) for y in group] for group in drains]
+    free = numpy.ones(len(ys), bool)
+    free[[k for group in taps for k in group]] = False
+    voltage = numpy.zeros(len(ys))
+    voltage[free] = numpy.linalg.solve(laplacian[numpy.ix_(free, free)], feed[free])
+    out = feed - laplacian @ voltage
+    return float(feed @ voltage), [float(out[group].sum()) for group in taps]
+
+
+def plate_series(g, row, net, vias, via2):
     """Series resistance from one bottom plate to the switch channel, ohm, by part.
 
-    Each strip's contacts, vias and met1 are weighed by the square of its share of the current, and
-    each piece of comb finger by the square of the share that passes it, so the parts add up to the
-    loss of the whole path. stacks gives each strip's via1 count and the y of its via1 rows; via2
-    counts the spine's via2, which carry the whole current.
+    Each strip's contacts, met1 and vias are weighed by the square of its share of the current, and
+    each comb finger and each via1 group by the square of the share that passes it, so the parts add
+    up to the loss of the whole path. A finger below the plate sends its share up the spine and the
+    plate's met3 beside it. vias gives, for each strip, the y of every via1 row and their count,
+    grouped by the comb finger (or the spine) that takes them; via2 counts the spine's via2.
     """
     first = 0 if net == "p" else 1
     own = list(range(first, len(row.strips), 2))
     shares = strip_shares(len(row.gates))
-    parts = dict.fromkeys(("licon", "mcon", "strips", "via1", "comb", "via2"), 0.0)
-    low, high = g.strip_ends
+    parts = dict.fromkeys(("licon", "mcon", "strips", "via1", "comb", "spine", "via2"), 0.0)
+    spine = row.strips[0] if net == "p" else row.strips[-1]
+    # met3 and met2 side by side along the spine, from a finger below the plate up to it
+    riser = 1 / (2 * g.riser_half / SHEET_OHM["met3"] + 2 * g.spine_half / SHEET_OHM["met2"])
     for strip in own:
         weight = shares[strip] ** 2
-        contacts, stack = row.contacts[strip], stacks[strip]
+        contacts = row.contacts[strip]
         parts["licon"] += weight * CUT_OHM["licon_ndiff"] / contacts["licon"]
         parts["mcon"] += weight * CUT_OHM["mcon"] / contacts["mcon"]
-        parts["via1"] += weight * CUT_OHM["via1"] / stack["via1"]
-        # met1 along the strip, fed evenly by the licon and drained at the via1 rows
-        width = 0.26 if g.metal_columns[strip] == 1 else 0.36 * (g.metal_columns[strip] - 1) + 0.23
-        ys = sorted(stack["rows"])
-        stretches = [ys[0] - low, high - ys[-1]] + [(b - a) / 2 for a, b in zip(ys, ys[1:]) for _ in range(2)]
-        loss = sum(stretch ** 3 for stretch in stretches) / (3 * (high - low) ** 2)
-        parts["strips"] += weight * SHEET_OHM["met1"] / width * loss
-
-    # Comb: from the spine's edge out, a finger's piece carries the shares of the strips beyond it
-    fingers = len(g.comb_rows) // 2
-    spine = row.strips[0] if net == "p" else row.strips[-1]
-    reached = sorted((abs(row.strips[strip] - spine), shares[strip]) for strip in own)
-    position = g.spine_half
-    for k, (distance, _) in enumerate(reached):
-        if distance > position:
-            beyond = sum(share for _, share in reached[k:])
-            parts["comb"] += SHEET_OHM["met2"] * (distance - position) / COMB_HEIGHT / fingers * beyond ** 2
-            position = distance
+        li_width = 0.34 * g.columns[strip] - 0.17
+        groups = vias[strip]
+        loss, split = strip_ohm(g.strip_ends, g.strip_metal[strip], [group["rows"] for group in groups], li_width)
+        parts["strips"] += weight * loss
+        for group, part in zip(groups, split):
+            parts["via1"] += weight * part ** 2 * CUT_OHM["via1"] / group["count"]
+            if group["finger"] is None:
+                continue
+            low, high = group["finger"]
+            length = abs(row.strips[strip] - spine) - g.spine_half
+            parts["comb"] += weight * part ** 2 * SHEET_OHM["met2"] * length / (high - low)
+            parts["spine"] += weight * part ** 2 * riser * max(0.0, g.plate[0] - (low + high) / 2)
     parts["via2"] = CUT_OHM["via2"] / via2
     return parts
 
@@ -925,14 +1001,13 @@ def bank_unit(layout, name, geometry, bit):
         draw.box("met1", x - 0.13, y - 0.16, x + 0.13, top)
         draw.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
-    # Switch: strips p n p n, gates joined below the diffusion
+    # Switch: strips p n p n, gates joined below the diffusion and the comb's lowest finger
     row = switch_row(draw, g, cx)
-    strap_y = g.switch_y - 0.6
-    pad = gate_strap(draw, row.gates[0] - UNIT_SWITCH_L / 2, row.gates[-1] + UNIT_SWITCH_L / 2, strap_y, [cx])[0]
+    pad = gate_strap(draw, row.gates[0] - UNIT_SWITCH_L / 2, row.gates[-1] + UNIT_SWITCH_L / 2, g.strap_y, [cx])[0]
     to_line(cx, pad[3], 0 if dummy else 1 + bit)
 
     # Substrate tie under the gate strap, held within the 15 um latch-up reach of the switch
-    tie_low = g.switch_y - 1.3
+    tie_low = g.strap_y - 0.7
     tap_strip(draw, "ptap", cx - 0.9, tie_low, cx + 0.9, tie_low + 0.41, metal_at=(cx - 0.55, cx + 0.55))
     for x in (cx - 0.55, cx + 0.55):
         draw.box("met1", x - 0.13, line_centre(0) - 0.16, x + 0.13, tie_low + 0.38)
@@ -950,34 +1025,33 @@ def bank_unit(layout, name, geometry, bit):
         edge = cx + sign * g.plate_edge
         draw.box("met3", min(x1 - 0.2, edge), plate_low, max(x2 + 0.2, edge), plate_high)
 
-    # Spines: met2 along each outer strip, a via1 column down to the strip and two via2 columns up to
-    # the plate
-    stacks = {index: {"via1": 0, "rows": []} for index in range(len(row.strips))}
+    # Spines: met2 along each outer strip and on to its node's end finger, a via1 column down to the
+    # strip and a via2 column up to the plate, whose met3 runs down the spine below the MIM
+    vias = {index: [] for index in range(len(row.strips))}
     spine_via2 = {}
-    for net, index in (("p", 0), ("n", len(row.strips) - 1)):
+    for node, (net, index) in enumerate((("p", 0), ("n", len(row.strips) - 1))):
         x = row.strips[index]
-        draw.box("met2", x - g.spine_half, min(g.strip_ends[0], plate_low + 0.065), x + g.spine_half,
-                 max(g.strip_ends[1], plate_high - 0.065))
+        bottom, top = g.spine_ends[node], g.spine_tops[node]
+        draw.box("met2", x - g.spine_half, bottom, x + g.spine_half, top)
+        draw.box("met3", x - g.riser_half, bottom, x + g.riser_half, plate_low)
         ys, count = via1_column(draw, x, g.strip_ends[0] + 0.085, g.strip_ends[1] - 0.085)
-        stacks[index] = {"via1": count, "rows": ys}
-        spine_via2[net] = sum(draw.cuts("via2", x + offset - 0.1, plate_low + 0.165, x + offset + 0.1,
-                                        plate_high - 0.165, 0.2, 0.2) for offset in (-0.2, 0.2))
+        vias[index].append({"rows": ys, "count": count, "finger": None})
+        spine_via2[net] = sum(draw.cuts("via2", x + offset - 0.1, bottom + 0.085, x + offset + 0.1,
+                                        plate_high - 0.165, 0.2, 0.2) for offset in g.spine_via2)
 
-    # Comb: met2 fingers from each spine across the switch in turn, with via1 rows wherever a finger
-    # crosses an inner strip of its own node
-    for k, y in enumerate(g.comb_rows):
-        sign = -1 if k % 2 == 0 else 1
-        spine = row.strips[0] if sign < 0 else row.strips[-1]
-        draw.box("met2", spine, y - COMB_HEIGHT / 2, cx - sign * g.comb_tip, y + COMB_HEIGHT / 2)
-        for index in range(k % 2, len(row.strips), 2):
+    # Comb: met2 fingers from each spine across the switch, with via1 rows on the inner strips of
+    # their own node
+    for low, high, node in g.comb:
+        sign = -1 if node == 0 else 1
+        spine = row.strips[0] if node == 0 else row.strips[-1]
+        draw.box("met2", spine, low, cx - sign * g.comb_tip, high)
+        for index in range(node, len(row.strips), 2):
             if index in (0, len(row.strips) - 1):
                 continue
-            ys, count = via1_column(draw, row.strips[index], y - COMB_HEIGHT / 2 + 0.055,
-                                    y + COMB_HEIGHT / 2 - 0.055, g.metal_columns[index])
-            stacks[index]["via1"] += count
-            stacks[index]["rows"] += ys
+            ys, count = via1_column(draw, row.strips[index], low + 0.055, high - 0.055)
+            vias[index].append({"rows": ys, "count": count, "finger": (low, high)})
     if not dummy:
-        draw.series = max((plate_series(g, row, net, stacks, spine_via2[net]) for net in ("p", "n")),
+        draw.series = max((plate_series(g, row, net, vias, spine_via2[net]) for net in ("p", "n")),
                           key=lambda parts: sum(parts.values()))
 
     # Bias resistors: bar 1 next to the switch, jumpers alternately below and above
@@ -1016,7 +1090,7 @@ def bank_unit(layout, name, geometry, bit):
     if dummy:
         # A met2 line up the centre joins every comb finger to the gate pad, which sits on vss; each
         # capm reaches its own plate through a met4 strap
-        draw.box("met2", cx - 0.16, pad[1], cx + 0.16, g.comb_rows[-1] + COMB_HEIGHT / 2)
+        draw.box("met2", cx - 0.16, pad[1], cx + 0.16, max(g.spine_tops))
         draw.via(1, cx - 0.075, pad[1] + 0.07, cx + 0.075, pad[3] - 0.07)
         ys = (g.capm_low + 1.0, snap(g.capm_low + g.side / 2), g.capm_low + g.side - 1.0)
         for sign in (-1, 1):
@@ -1387,7 +1461,7 @@ def bank(layout, geometry):
 
     # One plate's series resistance: channel side below the MIM, tank side above it
     parts = dict(draw.unit_series, buses=draw.bus_ohm)
-    bottom_parts = ("licon", "mcon", "strips", "via1", "via2", "comb")
+    bottom_parts = ("licon", "mcon", "strips", "via1", "comb", "spine", "via2")
     draw.series = dict(parts, mim_bottom=sum(parts[key] for key in bottom_parts),
                        mim_top=sum(parts[key] for key in ("via3", "via4", "buses")))
     return draw
