@@ -1,11 +1,12 @@
 * abelia_bank: 5-bit binary switched MIM bank of the tank
 
 * Unit cell: MIM, switch, MIM
-* The 4.95 um MIM gives about 18 fF of differential step at tt, so one code near 2.44 GHz
-* moves the tank by about 19 MHz, and the band still covers both passive crossings.
-* The switch keeps its 19.5 um: its junctions hold the off-state capacitance, and a
+* The 5.03 um MIM gives about 19 fF of differential step at tt, so one code near 2.44 GHz
+* moves the tank by about 19 MHz. It is the smallest that keeps code 31 30 MHz under
+* 2.30 GHz at ss_cold_lowrc with the coil's Q down to 5.5, where the lower swing lifts the
+* band. The switch keeps its 19.5 um: its junctions hold the off-state capacitance, and a
 * switch shrunk with the MIM would lift code 31 over 2.30 GHz at ss_cold_lowrc.
-.subckt abelia_bank_unit tank_p tank_n gate bias vss w_mim=4.95 l_mim=4.95
+.subckt abelia_bank_unit tank_p tank_n gate bias vss w_mim=5.03 l_mim=5.03
 xcap_p tank_p switch_p sky130_fd_pr__cap_mim_m3_1 w={w_mim} l={l_mim}
 xcap_n tank_n switch_n sky130_fd_pr__cap_mim_m3_1 w={w_mim} l={l_mim}
 

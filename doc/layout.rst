@@ -60,31 +60,30 @@ vss      met1   ptap ring round the nmos pair
 Bank
 ----
 
-A unit is drawn mirror-symmetric about its centre line. The two MIMs sit side
-by side with their top plates under the tank buses, and the switch lies on the
-centre line under the gap between the bottom plates. Its three fingers give
-strips p n p n, and four met2 straps join the strips of each node and reach the
-bottom plate's via2 column. The diffusion stops 0.9 um under the plates' top
-edge, and above it each resistor's met1 runs to its own plate. Each bias resistor is seven bars of 80/7 um joined
-by li jumpers, under its MIM, with bar 1 beside the switch and the last bar's
-lower head dropping to the bit's bias line. Below each row of units runs a
-channel of met2 lines (vss over the substrate tie, gate0 to gate4, bias0 to
-bias4), and every unit drops its gate and bias stubs onto its own bit's lines.
+A unit is drawn mirror-symmetric about its centre line. The two MIMs (4.95 um
+squares) sit side by side, and the switch (19.5 um in three fingers) lies on
+the centre line between their bottom plates, with strips p n p n. The two
+inner strips carry a finger on each side, two thirds of the current, so they
+are 0.62 um wide with two licon columns; the outer strips are 0.265 um with
+one. Every strip is drawn to the licon rules and no wider (licon 0.055 um from
+each gate), because its junction loads the off switch: each switch node has
+5.75 um2 of drain area.
 
-The unit pitch follows the sizes. Across, it is twice the larger of
-``1.05 + UNIT_MIM + 0.8`` (capm, plate overhang and half the plate spacing) and
-the resistor span beside the switch. Up, it is the resistor bars and the
-channel, ``5.3 + 80/7 + 4.16 + 0.6``, until the switch finger grows past the
-plate. The table gives the pitch for the sizes that the wider band may need.
-
-=========  ==========  ===  ===============
-MIM (um)   switch (um)  nf   pitch (um)
-=========  ==========  ===  ===============
-4.8        14           3    13.3 x 21.49
-5.0        14           3    13.7 x 21.49
-5.6        17           3    14.9 x 21.49
-5.6        17           4    14.9 x 21.49
-=========  ==========  ===  ===============
+Each bottom plate stands on a met2 spine along the outer strip of its node,
+through a via2 column that runs down the spine below the MIM. From the spine,
+met2 comb fingers reach the node's inner strip: one past an end of the
+diffusion (p below, n above), where the other node has no metal, and one
+across the strips (n at a third of the height, p at two thirds). Each inner
+strip's met1 stops under the other node's finger. No met3 crosses the centre
+line, because Magic wants 1.34 um from a capm to any met3 but its own plate.
+The top plate holds about 67 via3 cuts and 6 via4 cuts, every via3 0.25 um
+from every via4 (``failures.rst``). Each bias resistor is seven bars of
+80/7 um joined by li jumpers, under its MIM, with bar 1 beside the switch and
+the last bar's lower head dropping to the bit's bias line. Below each row of
+units runs a channel of met2 lines (vss over the substrate tie, gate0 to
+gate4, bias0 to bias4), and every unit drops its gate and bias stubs onto its
+own bit's lines. Alternate rows are drawn upside down, so plates face plates
+and channels face channels, 0.45 um apart. The pitch is 14.5 by 21.49 um.
 
 The 31 units and one spare fill a 4 by 8 array inside a ring of dummy units.
 Units of bits 1 to 4 come in pairs placed point-symmetrically about the
@@ -102,26 +101,26 @@ the bit of each unit, top row first (S is the spare, d a dummy of the ring).
     d d d d d d d d d d
 
 Every odd column is drawn mirrored, so neighbouring columns face each other
-with buses of the same net. Each unit's partner across the centre then sees its
-unit turned half a turn, tank_p for tank_n. The tank buses are met5 at the
-minimum width of 1.6 um, one over each MIM column, and leave the dummy columns
-bare. tank_p's buses rise to a header above the array and tank_n's fall to one
-below it, so both nets see the same wire. Drawn 4 um wide over every column
-and all alike (an early draw at the 4.8 um unit), the buses gave 136 fF between
-tank_p and tank_n and 113 fF from each to vss. At the 5.4 um unit the bank now
-extracts to 22 fF between the tank nets and 56 and 61 fF from tank_p and tank_n
-to vss. The header below the array sits next to the drivers' tracks, so tank_n
-carries about 5 fF more to vss than tank_p.
+with MIMs of the same net, and each unit's partner across the centre sees its
+unit turned half a turn, tank_p for tank_n. One met5 bus serves each pair of
+facing MIM columns, from capm edge to capm edge, and stops 1.85 um short of
+the capm edge on the switch side, where the buses of the two nets face each
+other: drawn to that edge they put 37 fF between tank_p and tank_n against
+20 fF. tank_p's buses rise into a header in the top ring row and tank_n's fall
+into one in the bottom ring row. tank_n's half buses at the two ends of the
+array add about 7 fF of fringe to vss, so tank_p's header reaches 9.2 um past
+its ring row against tank_n's 2 um, and Magic's netlist carries 189.2 fF on
+tank_p and 188.8 fF on tank_n (197.5 and 204.6 fF before the redraw). The
+``bank_tank_balance`` row of ``signoff/abelia_layout.toml`` holds the two
+within 1%, and ``core_tank_balance`` does the same for the core.
 
-The spare is drawn like a unit but with every node on vss: the switch's
-strips, its gate, the bias ends and both plates of each MIM (the top plate
-through via3 onto its own bottom plate). Each of its devices then has all its
-terminals on one net and LVS drops it. The dummies of the ring hold only their
-two MIMs, with both plates on vss in the same way, besides their slice of the
-channel and the substrate tie. The MIMs are what must match. Drawn as full
-units, the ring added 84 switch fingers and 392 resistor bars, and one span run
-at tt took 64 s with the extracted bank against 21 s with the extracted core. The schematic
-needs no line for the spare or the ring.
+The spare is drawn like a unit but with every node on vss, so each of its
+devices has all its terminals on one net and LVS drops it. The dummies of the
+ring hold only their two MIMs, with both plates tied to vss through short met4
+straps, besides the vss channel line and the substrate tie. The MIMs are what
+must match; drawn as full units, the ring added 84 switch fingers and 392
+resistor bars to every simulation of the bank. The schematic needs no line for
+the spare or the ring.
 
 A spine of met3 lines on the array's left picks up each channel line in every
 row and runs down to the drivers. Under the array, in one row, sit the five
@@ -129,13 +128,13 @@ bit drivers (abelia_bank_select, one single-gate device per finger), the enable
 buffer, the divider of four 3 um bars with the tap between bars 2 and 3, and
 the 14 um decap. The pass gates of bits 3 and 4 are 1 and 2 um wide, drawn as
 parallel fingers. Their nets run on met2 tracks between the nmos and the pmos
-row.
+row. The bank is 158.3 by 161.5 um.
 
 =============  =====  ===================================
 Port           Metal  Where
 =============  =====  ===================================
-tank_p         met5   header above the array
-tank_n         met5   header below the array
+tank_p         met5   header in the top ring row
+tank_n         met5   header in the bottom ring row
 code0..code4   met2   each bit driver's input track
 enable         met2   the enable buffer's input track
 vdd            met1   well tie over the drivers
@@ -212,18 +211,90 @@ script places the units). LVS cannot tell the units of one bit apart, so
 without the labels the extracted netlist names only bit 0's unit, and the bank
 testbench could not probe the others.
 
+Series resistance
+-----------------
+
+Magic's extraction here is capacitance only, so no contact, via or wire
+resistance reaches a simulation from it. ``layout/draw_core.py`` therefore
+estimates the resistance that matters for the tank from its own drawn cut
+counts and widths and Magic's per-cut and sheet figures (licon on n-diffusion
+185 ohm and on poly 152 ohm, mcon 9.3, via1 4.5, via2 and via3 3.41, via4
+0.38 ohm; poly 48.2, li 12.8, met1 and met2 0.125, met3 and met4 0.047, met5
+0.029 ohm/sq). It prints each part and writes ``build/layout/abelia_core.resistance``
+and ``build/layout/abelia_bank.resistance``.
+
+For the core it is the gate resistance of each device of a pair, from the met4
+tank port to its channel: the resistor network of straps, buses, vias, licon
+rows and strap poly is solved as drawn, and the fingers' distributed poly adds
+a twelfth of a finger fed at both ends. For the bank it is the series
+resistance of one plate, from the tank port to the switch channel. Each strip's
+contact stack is weighed by the square of its share of the current, so the
+parts add up to the loss of the whole path, and the buses are taken as a tree
+fed at the header's label with every unit drawing the same current: the sum of
+R n^2 over its segments (n units beyond each) over the number of units.
+
+==============================  ============  ============
+Core, ohm a device              before        now
+==============================  ============  ============
+nmos pair, contacts                 16.6          1.27
+nmos pair, straps and buses         --            1.95
+nmos pair, distributed poly         26.8          6.69
+nmos pair, total                    43.4          9.91
+pmos pair, contacts                  9.2          1.73
+pmos pair, straps and buses         --            1.52
+pmos pair, distributed poly          6.4          1.59
+pmos pair, total                    15.6          4.84
+==============================  ============  ============
+
+==============================  ============  ============
+Bank, ohm a plate               before        now
+==============================  ============  ============
+licon                                5.41          3.25
+mcon                                 0.29          0.36
+met1 and li along the strips         --            0.08
+via1                                 1.25          0.31
+met2 straps, comb and spine          0.08          0.03
+via2                                 1.71          0.19
+via3                                 0.02          0.05
+via4                                 0.19          0.06
+met5 buses and headers               8.76          1.59
+plate to channel (mim_bottom)        8.73          4.20
+port to plate (mim_top)              8.97          1.71
+==============================  ============  ============
+
+The "before" column is the drawing that the specification was signed off on,
+estimated the same way (its core counted cuts and poly only). The plan asked
+for about 1.5 ohm a plate from everything but licon and mcon, and the bank
+comes to 2.3 ohm: the buses stop 1.85 um short of the switch side and carry no
+met4 strap, because both cost off-state capacitance (``failures.rst``).
+
+``layout/reduce_extracted.py --series`` lumps the estimate into the reduced
+netlists as plain resistors: ``mim_top`` between the tank port and every unit
+MIM's top plate, ``mim_bottom`` between its bottom plate and the switch node,
+and ``gate.MODEL`` into the gate of every pair device. We lump it into the
+netlist rather than add a term in a post script, so every bench of the macro
+(span, noise, start-up, the model's fit, selfcal) sees the same loss: the
+swing, and with it the core's capacitance and the frequency, follow it, and the
+noise bench's tank Q and its resistor noise come from the same netlist. The
+layout configuration simulates Magic's own netlist, without the estimate.
+
+With the estimate, the bank bench reads Q at code 31 of 51.5, 45.0 and 55.1 at
+tt, ss_cold and ff_hot, and 40.4 at ff_hot_highrc; the same drawing without it
+reads 65.6, 57.7, 68.3 and 50.4. The drawing that the specification was signed off
+on read 54.8, 48.4 and 56.7 without the estimate and 30.1 at tt with it.
+
 Reduced netlist
 ---------------
 
 Magic's netlist of the bank holds every switch finger and every resistor bar
-as a device, about 710 devices and 3,500 capacitors, which made a run of the VCO
-five times slower than the schematic. ``layout/reduce_extracted.py`` writes the
-netlist that ``signoff/abelia.toml`` simulates (key ``extracted``). It merges
-the fingers of each transistor into one instance with nf and the summed
+as a device, about 710 devices and 2,700 capacitors, which made a run of the
+VCO five times slower than the schematic. ``layout/reduce_extracted.py`` writes
+the netlist that ``signoff/abelia.toml`` simulates (key ``extracted``). It
+merges the fingers of each transistor into one instance with nf and the summed
 junctions, cuts each chain of resistor bars into three pieces and shares each
 dropped node's capacitance between the two nearest kept nodes by its place
-along the chain, and puts every coupling under 1 fF to ground at both ends.
-Every capacitance of Magic's netlist is kept, and the devices still match the
-schematic. The span bench reads within 3.2 MHz of Magic's own netlist at every
-corner, and the layout configuration keeps simulating Magic's netlist as a
-check on the reduction.
+along the chain, puts every coupling under 1 fF to ground at both ends, and
+adds the lumped series resistance above. Every capacitance of Magic's netlist
+is kept, and the devices still match the schematic. ``make extract`` prints
+Magic's wiring capacitance on each port of both cells. The layout configuration
+keeps simulating Magic's netlist as a check on the reduction.

@@ -16,7 +16,7 @@ CORE_P_FINGER_W = 5.0      # pfet_01v8_lvt pair, 36 fingers a side
 CORE_P_L = 0.35
 CORE_P_FINGERS = 36
 
-UNIT_MIM = 4.95            # cap_mim_m3_1 side, w = l
+UNIT_MIM = 5.03            # cap_mim_m3_1 side, w = l
 UNIT_SWITCH_W = 19.5       # nfet_01v8 switch, total width
 UNIT_SWITCH_L = 0.15
 UNIT_SWITCH_FINGERS = 3
@@ -853,11 +853,25 @@ def unit_top_plate(draw, x, y, side, clear):
         for shift_y in (0.0, 0.1, 0.2, 0.3):
             cuts = [(cut_x, cut_y) for cut_x in frange(landing[0] + 0.065 + shift_x, landing[2] - 0.265, 0.4)
                     for cut_y in frange(landing[1] + 0.065 + shift_y, landing[3] - 0.265, 0.4) if free(cut_x, cut_y)]
+            cuts = in_blocks(cuts)
             if len(cuts) > len(best):
                 best = cuts
     for cut_x, cut_y in best:
         draw.box("via3", cut_x, cut_y, cut_x + 0.2, cut_y + 0.2)
     return len(best), via4
+
+
+def in_blocks(cuts, pitch=0.4):
+    """The cuts that belong to a 2 by 2 block of the array. Magic merges a MIM's via3 cuts into contact
+    areas at least 0.32 wide, so a row or column of single cuts left between the via4 holes fails its DRC."""
+    cuts = set(cuts)
+    while True:
+        kept = {(x, y) for x, y in cuts
+                if any({(snap(x + dx), y), (x, snap(y + dy)), (snap(x + dx), snap(y + dy))} <= cuts
+                       for dx in (-pitch, pitch) for dy in (-pitch, pitch))}
+        if kept == cuts:
+            return sorted(cuts)
+        cuts = kept
 
 
 def frange(start, stop, step):
