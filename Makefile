@@ -121,15 +121,20 @@ datasheet: cosim extract
 	    --out build/datasheet/$$0-$$1 > build/datasheet/$$0-$$1.log 2>&1; echo "$$0 $$1: exit $$?"'
 	$(PYTHON) doc/plots.py --out doc --spec $(foreach run,$(DATASHEET_RUNS),build/datasheet/$(subst :,-,$(run))/spec)
 
+# a copy of the tree in $(1)/tree, with the drawn cells' layout and extraction, for the runs below
+define copy_tree
+	rm -rf $(1)
+	mkdir -p $(1)/tree
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(1)/tree
+	mkdir -p $(1)/tree/build
+	cp -r build/layout build/extracted $(1)/tree/build/
+endef
+
 # noise bench on a copy of the tree without the tail capacitor, at every corner and at ff_hot
 # with 1.62 V; the figures are in build/without_tail_capacitor/*.log
 WITHOUT_CAPACITOR := build/without_tail_capacitor
 noise-without-tail-capacitor: extract
-	rm -rf $(WITHOUT_CAPACITOR)
-	mkdir -p $(WITHOUT_CAPACITOR)/tree
-	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(WITHOUT_CAPACITOR)/tree
-	mkdir -p $(WITHOUT_CAPACITOR)/tree/build
-	cp -r build/layout build/extracted $(WITHOUT_CAPACITOR)/tree/build/
+	$(call copy_tree,$(WITHOUT_CAPACITOR))
 	grep -q '^xct tail vss' $(WITHOUT_CAPACITOR)/tree/analog/abelia_tail.spice
 	sed -i '/^xct tail vss/d' $(WITHOUT_CAPACITOR)/tree/analog/abelia_tail.spice
 	cd $(WITHOUT_CAPACITOR)/tree && for corner in tt ss_cold ff_hot; do \
@@ -139,33 +144,27 @@ noise-without-tail-capacitor: extract
 	  --out build/signoff/ff_hot_1v62 > ../ff_hot_1v62.log 2>&1
 	grep -h "pn_1mhz_dbc\|f_tail" $(WITHOUT_CAPACITOR)/*.log
 
-# span and noise at tt and ss_cold on the reduced netlists without the lumped contact, via and bus
-# resistance, beside the signed-off runs that carry it; figures in build/capacitance_only/*.log
+# span and noise at tt and ss_cold, and the bank at the three corners, on the reduced netlists without the
+# lumped contact, via and bus resistance, beside the signed-off runs that carry it; figures in
+# build/capacitance_only/*.log
 CAPACITANCE_ONLY := build/capacitance_only
 capacitance-only: extract
-	rm -rf $(CAPACITANCE_ONLY)
-	mkdir -p $(CAPACITANCE_ONLY)/tree
-	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(CAPACITANCE_ONLY)/tree
-	mkdir -p $(CAPACITANCE_ONLY)/tree/build
-	cp -r build/layout build/extracted $(CAPACITANCE_ONLY)/tree/build/
+	$(call copy_tree,$(CAPACITANCE_ONLY))
 	for cell in abelia_core abelia_bank; do \
 	  $(PYTHON) layout/reduce_extracted.py build/extracted/$$cell.spice \
 	    $(CAPACITANCE_ONLY)/tree/build/extracted/$$cell.reduced.spice || exit 1; \
 	done
-	cd $(CAPACITANCE_ONLY)/tree && for run in span:tt span:ss_cold noise:tt noise:ss_cold; do echo $$run | tr : ' '; done | \
+	cd $(CAPACITANCE_ONLY)/tree && for run in span:tt span:ss_cold noise:tt noise:ss_cold bank:tt bank:ss_cold bank:ff_hot; do \
+	  echo $$run | tr : ' '; done | \
 	  xargs -P 4 -n 2 sh -c 'signoff sim signoff/abelia.toml $$0 --corner $$1 --out build/signoff/$$0-$$1 \
 	    > ../$$0-$$1.log 2>&1; echo "$$0 $$1: exit $$?"'
-	grep -h "^span \|pn_1mhz_dbc\|q_tank" $(CAPACITANCE_ONLY)/*.log
+	grep -h "^span \|^bank \|pn_1mhz_dbc\|q_tank" $(CAPACITANCE_ONLY)/*.log
 
 # the band at ss_cold and ss_cold_lowrc with the coil's Rs raised from 4.651 to 7.712 ohm (Q about 5.5,
 # an estimate of current crowding in the inner turns); figures in build/low_q_coil/*.log
 LOW_Q_COIL := build/low_q_coil
 low-q-coil: extract
-	rm -rf $(LOW_Q_COIL)
-	mkdir -p $(LOW_Q_COIL)/tree
-	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(LOW_Q_COIL)/tree
-	mkdir -p $(LOW_Q_COIL)/tree/build
-	cp -r build/layout build/extracted $(LOW_Q_COIL)/tree/build/
+	$(call copy_tree,$(LOW_Q_COIL))
 	grep -q '^Rs mid b 4.651 ' $(LOW_Q_COIL)/tree/analog/abelia_coil.spice
 	sed -i 's/^Rs mid b 4.651 /Rs mid b 7.712 /' $(LOW_Q_COIL)/tree/analog/abelia_coil.spice
 	cd $(LOW_Q_COIL)/tree && (signoff sim signoff/abelia.toml coil --corner tt --out build/signoff/coil > ../coil.log 2>&1 & \

@@ -5,6 +5,7 @@ The plan was read for faults before any design work, and it was fixed as the
 table shows (R1 to R10). A second reading of the plan, with nothing simulated,
 added S1 and S2. The first cut was then read as netlists and waveforms and run
 at tt, at the crossings and for 1.5 us after enable, which added R11 to R18.
+A third reading, of the built specification, added R19 to R40 (below).
 Each case names the row or run that covers it. Rows are judged by
 ``signoff run signoff/abelia.toml`` (the drawn core and bank extracted) and
 ``signoff run signoff/abelia_layout.toml``; ``doc/corners.rst`` holds the
@@ -183,3 +184,162 @@ crossing, ramp and mismatch runs.
        capacitance (5.4 um units with 19.5 um switches, narrower pairs).
      - ``make crossings``: span at ss_cold_lowrc and ff_hot_highrc, extracted
        and settled, with 157 and 68 MHz of margin (``corners.rst``).
+
+Third round
+-----------
+
+The built specification was read again as netlists, layout and waveforms, with
+runs of its own (DRC and LVS of both drawn cells, lumped resistors in the
+extracted netlists, both passive crossings, an independent logic testbench, the
+flow re-timed at both fast Liberty files, and one-line changes to the model).
+R19 to R24, R35, R36, R39 and the band's part of R40 are built; the others
+wait for the work that the plan orders after the layout, and say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 32 25
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R19
+     - high
+     - Capacitance-only extraction simulated no contact or via resistance;
+       8.7 ohm a plate took the bank's Q at code 31 at tt from 54.7 to 39.0.
+     - Arrays of cuts on every via, two licon columns on the inner switch
+       strips, wide met5 buses. The layout script estimates each plate's
+       series resistance from its drawn cut counts (5.9 ohm a plate against
+       17.7 with the old buses), and the reduced netlists carry it as lumped
+       resistors in every bench (``layout.rst``).
+     - ``bank_q`` at every corner with the estimate: 49.9, 43.5 and 53.3 at
+       tt, ss_cold and ff_hot.
+   * - R20
+     - medium
+     - The core's gates were contacted at one end: 43 ohm a side on the nmos
+       pair and 15 on the pmos pair.
+     - Both ends strapped with rows of licons: 9.9 and 4.8 ohm, lumped into
+       the gates of the reduced core in every bench.
+     - The estimate in ``layout.rst``; ``phase_noise`` with it; span and
+       noise without it (``make capacitance-only``) recorded beside the
+       signed-off figures.
+   * - R21
+     - medium
+     - The bank's tank buses were not mirrored: 197.5 and 204.6 fF.
+     - tank_p's header reaches further past its ring row, to match the fringe
+       of tank_n's half buses at the array's ends: 193.0 and 192.2 fF.
+     - ``bank_tank_balance`` and ``core_tank_balance`` rows (1% at most) in
+       ``signoff/abelia_layout.toml``.
+   * - R22
+     - medium
+     - No guard ring round either pair.
+     - A closed ptap ring round the nmos pair and a closed ntap ring in the
+       pmos pair's well, each with met1 all round.
+     - DRC and LVS in ``signoff/abelia_layout.toml``; the layout picture.
+   * - R23
+     - low
+     - The layout fault was caught by 9 fF at one corner.
+     - A new slip: the bank's tank headers drawn alike, which leaves tank_n
+       3.8% heavier than tank_p.
+     - The fault ``tests/faults/tank_headers_alike.patch``, caught by
+       ``bank_tank_balance`` at every corner.
+   * - R24
+     - high
+     - One code near 2.44 GHz moved the tank by 24 to 29 MHz, and the search
+       could land up to 42 MHz high.
+     - The bank's step comes from a smaller MIM alone (5.03 um, switch kept).
+     - span at every corner and crossing (``corners.rst``); the calibrate
+       bench prints the step near 2.44 GHz and the worst search error over a
+       sweep of the target.
+   * - R25
+     - high
+     - Standby draws 2.06 mA and loses the code.
+     - Not built yet; the standby work follows the layout.
+     - None yet.
+   * - R26
+     - medium
+     - Nothing measures the tail's flicker noise upconverted.
+     - Not built yet.
+     - None yet.
+   * - R27
+     - high
+     - A code held through a rising enable over-stresses the on switches.
+     - Not built yet. Today the code is 0 whenever enable is low, so no
+       bench holds a code through enable.
+     - None yet.
+   * - R28
+     - medium
+     - The disabled clock input on out_n parks its bias node above vdd.
+     - Not built yet; the clock path work follows the layout.
+     - None yet.
+   * - R29
+     - low
+     - The divider bench is not driven through the real clock input.
+     - Not built yet.
+     - None yet.
+   * - R30
+     - medium
+     - The count's decision is taken combinationally across clock domains.
+     - Not built yet.
+     - None yet.
+   * - R31
+     - low
+     - The edge counter wraps.
+     - Not built yet.
+     - None yet.
+   * - R32
+     - medium
+     - Six one-line changes to the model pass its tests.
+     - Not built yet.
+     - None yet.
+   * - R33
+     - low
+     - Hold is timed at one fast Liberty file.
+     - Not built yet.
+     - None yet.
+   * - R34
+     - medium
+     - Records name runs that did not make them.
+     - Not built yet, beyond the figures of this round, which name their runs.
+     - None yet.
+   * - R35
+     - high
+     - Shrinking the switch with the unit raises code 31 over 2.30 GHz.
+     - The switch stays at 19.5 um; code 0's capacitance at tt is 343.4 fF
+       against 340.3 fF before.
+     - span at every corner and both passive crossings, extracted.
+   * - R36
+     - high
+     - Licon sets a floor of about 5.4 ohm a plate, and the buses added 7.
+     - Two licon columns on the two inner strips (3.25 ohm); vias and buses
+       come to 2.3 ohm, not the plan's 1.5, because wider buses and met4
+       straps cost off-state capacitance.
+     - ``bank_q`` at every corner. At ff_hot_highrc it reads 39.1 and is
+       listed in ``signoff/pending``.
+   * - R37
+     - medium
+     - A slot that ends mid-search would keep a trial code.
+     - Not built yet (standby).
+     - None yet.
+   * - R38
+     - medium
+     - The 344-cycle search needs longer decks.
+     - Not built yet (the count's crossing).
+     - None yet.
+   * - R39
+     - medium
+     - CI's 30-minute aim cannot be met with a 36-minute selfcal, and more
+       benches add to it.
+     - signoff starts the runs in the order of the locked rows, and the 30
+       carries samples come before selfcal, so the project cannot start it
+       first. The layout configuration runs on two cores beside the macro's,
+       and no new extraction was added. The 30-minute aim stays unmet.
+     - CI's wall time and selfcal's in the README.
+   * - R40
+     - medium
+     - With the coil's Q at 5.5, code 31 at ss_cold_lowrc rises.
+     - The MIM is 5.03 um, so code 31 there reads 2.2637 GHz with that coil
+       (``make low-q-coil``). Noise and start-up with that coil are not run
+       yet.
+     - ``corners.rst``.

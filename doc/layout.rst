@@ -60,7 +60,7 @@ vss      met1   ptap ring round the nmos pair
 Bank
 ----
 
-A unit is drawn mirror-symmetric about its centre line. The two MIMs (4.95 um
+A unit is drawn mirror-symmetric about its centre line. The two MIMs (5.03 um
 squares) sit side by side, and the switch (19.5 um in three fingers) lies on
 the centre line between their bottom plates, with strips p n p n. The two
 inner strips carry a finger on each side, two thirds of the current, so they
@@ -76,14 +76,14 @@ diffusion (p below, n above), where the other node has no metal, and one
 across the strips (n at a third of the height, p at two thirds). Each inner
 strip's met1 stops under the other node's finger. No met3 crosses the centre
 line, because Magic wants 1.34 um from a capm to any met3 but its own plate.
-The top plate holds about 67 via3 cuts and 6 via4 cuts, every via3 0.25 um
-from every via4 (``failures.rst``). Each bias resistor is seven bars of
+The top plate holds 44 via3 cuts in 2 by 2 blocks and 6 via4 cuts, every via3
+0.25 um from every via4 (``failures.rst``). Each bias resistor is seven bars of
 80/7 um joined by li jumpers, under its MIM, with bar 1 beside the switch and
 the last bar's lower head dropping to the bit's bias line. Below each row of
 units runs a channel of met2 lines (vss over the substrate tie, gate0 to
 gate4, bias0 to bias4), and every unit drops its gate and bias stubs onto its
 own bit's lines. Alternate rows are drawn upside down, so plates face plates
-and channels face channels, 0.45 um apart. The pitch is 14.5 by 21.49 um.
+and channels face channels, 0.45 um apart. The pitch is 14.66 by 21.49 um.
 
 The 31 units and one spare fill a 4 by 8 array inside a ring of dummy units.
 Units of bits 1 to 4 come in pairs placed point-symmetrically about the
@@ -109,8 +109,8 @@ other: drawn to that edge they put 37 fF between tank_p and tank_n against
 20 fF. tank_p's buses rise into a header in the top ring row and tank_n's fall
 into one in the bottom ring row. tank_n's half buses at the two ends of the
 array add about 7 fF of fringe to vss, so tank_p's header reaches 9.2 um past
-its ring row against tank_n's 2 um, and Magic's netlist carries 189.2 fF on
-tank_p and 188.8 fF on tank_n (197.5 and 204.6 fF before the redraw). The
+its ring row against tank_n's 2 um, and Magic's netlist carries 193.0 fF on
+tank_p and 192.2 fF on tank_n (197.5 and 204.6 fF before the redraw). The
 ``bank_tank_balance`` row of ``signoff/abelia_layout.toml`` holds the two
 within 1%, and ``core_tank_balance`` does the same for the core.
 
@@ -128,7 +128,7 @@ bit drivers (abelia_bank_select, one single-gate device per finger), the enable
 buffer, the divider of four 3 um bars with the tap between bars 2 and 3, and
 the 14 um decap. The pass gates of bits 3 and 4 are 1 and 2 um wide, drawn as
 parallel fingers. Their nets run on met2 tracks between the nmos and the pmos
-row. The bank is 158.3 by 161.5 um.
+row. The bank is 159.9 by 161.5 um.
 
 =============  =====  ===================================
 Port           Metal  Where
@@ -255,11 +255,11 @@ met1 and li along the strips         --            0.08
 via1                                 1.25          0.31
 met2 straps, comb and spine          0.08          0.03
 via2                                 1.71          0.19
-via3                                 0.02          0.05
+via3                                 0.02          0.08
 via4                                 0.19          0.06
-met5 buses and headers               8.76          1.59
+met5 buses and headers               8.76          1.58
 plate to channel (mim_bottom)        8.73          4.20
-port to plate (mim_top)              8.97          1.71
+port to plate (mim_top)              8.97          1.72
 ==============================  ============  ============
 
 The "before" column is the drawing that the specification was signed off on,
@@ -278,10 +278,13 @@ swing, and with it the core's capacitance and the frequency, follow it, and the
 noise bench's tank Q and its resistor noise come from the same netlist. The
 layout configuration simulates Magic's own netlist, without the estimate.
 
-With the estimate, the bank bench reads Q at code 31 of 51.5, 45.0 and 55.1 at
-tt, ss_cold and ff_hot, and 40.4 at ff_hot_highrc; the same drawing without it
-reads 65.6, 57.7, 68.3 and 50.4. The drawing that the specification was signed off
-on read 54.8, 48.4 and 56.7 without the estimate and 30.1 at tt with it.
+With the estimate, the bank bench reads Q at code 31 of 49.9, 43.5 and 53.3 at
+tt, ss_cold and ff_hot (``signoff sim ... bank`` on commit da82780), and 39.1
+at ff_hot_highrc (``make crossings``), under the project's 40 there and listed
+in ``signoff/pending``. The same drawing without the estimate reads 63.6, 55.9
+and 66.1 (``make capacitance-only``). The drawing that the specification was
+signed off on read 54.8, 48.4 and 56.7 without the estimate and 30.1 at tt with
+it.
 
 Reduced netlist
 ---------------

@@ -1147,6 +1147,8 @@ def line_via(draw, x, y):
 def bus_share(segments, units):
     """Series resistance that stands for a bus tree in each of its units, ohm: the tree's loss with
     every unit drawing the same current, sum of R n^2 over its segments (R, n units beyond), over units."""
+    if units < 1 or not segments or any(ohm < 0 or beyond > units for ohm, beyond in segments):
+        raise ValueError(f"a bus tree of {len(segments)} segments cannot feed {units} units")
     return sum(ohm * beyond ** 2 for ohm, beyond in segments) / units
 
 
