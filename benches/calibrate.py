@@ -70,14 +70,14 @@ def worst_search_error(frequencies, picks):
 
 
 def step_near(frequencies, target):
-    """Frequency step between the two codes on either side of target, Hz; the frequency falls as the code rises."""
+    """Frequency step between neighbouring codes on either side of target, Hz, the frequency falling as the
+    code rises; the largest such step where a bank that is not monotonic crosses the target more than once."""
     codes = sorted(frequencies)
-    if any(frequencies[low] <= frequencies[high] for low, high in zip(codes, codes[1:])):
-        raise model_fit.FitError("the model's frequency does not fall with every code")
-    for low, high in zip(codes, codes[1:]):
-        if frequencies[low] >= target > frequencies[high]:
-            return frequencies[low] - frequencies[high]
-    raise model_fit.FitError(f"{target / 1e9:.4f} GHz lies outside the model's band")
+    steps = [frequencies[low] - frequencies[high] for low, high in zip(codes, codes[1:])
+             if frequencies[low] >= target > frequencies[high]]
+    if not steps:
+        raise model_fit.FitError(f"no two neighbouring codes of the model lie either side of {target / 1e9:.4f} GHz")
+    return max(steps)
 
 
 def main():

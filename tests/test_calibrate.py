@@ -54,12 +54,19 @@ def test_step_near_the_target_is_between_the_codes_either_side():
     assert calibrate.step_near(TABLE, 2.48e9) == pytest.approx(30e6)
 
 
-@pytest.mark.parametrize("table, target", [
-    (TABLE, 2.60e9),
-    (TABLE, 2.40e9),
-    ({0: 2.50e9, 1: 2.51e9, 2: 2.43e9}, 2.44e9),
-])
-def test_step_outside_the_band_or_on_a_rising_table_fails(table, target):
+def test_step_on_a_table_that_rises_elsewhere_is_read_where_it_crosses():
+    table = {0: 2.50e9, 1: 2.47e9, 2: 2.48e9, 3: 2.43e9}
+    assert calibrate.step_near(table, 2.44e9) == pytest.approx(50e6)
+
+
+def test_step_where_the_table_crosses_twice_is_the_larger():
+    table = {0: 2.45e9, 1: 2.43e9, 2: 2.46e9, 3: 2.40e9}
+    assert calibrate.step_near(table, 2.44e9) == pytest.approx(60e6)
+    assert calibrate.step_near(dict(reversed(list(table.items()))), 2.44e9) == pytest.approx(60e6)
+
+
+@pytest.mark.parametrize("table, target", [(TABLE, 2.60e9), (TABLE, 2.40e9), ({}, 2.44e9)])
+def test_step_outside_the_band_fails(table, target):
     with pytest.raises(FitError):
         calibrate.step_near(table, target)
 
