@@ -5,9 +5,11 @@ The macro is signed off at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The
 specification's ranges also allow the crossings below, which we run once
 outside CI with each block's shortest bench. Every figure on this page comes
-from the extracted core and bank (capacitance only, through
-``layout/reduce_extracted.py``) with the other blocks as schematics, unless a
-line says otherwise.
+from the extracted core and bank (Magic's capacitance, through
+``layout/reduce_extracted.py``, which since the redraw for RF also lumps the
+layout script's estimate of contact, via and bus resistance into them) with the
+other blocks as schematics, unless a line says otherwise. Each section names
+the commit it ran on.
 
 ========================  =======  ======  =====  =====================
 Crossing                  Process  Supply  Temp.  R and C
@@ -25,52 +27,45 @@ The supply crossings reuse the corners of ``signoff/abelia.toml`` with
 Band
 ----
 
-The band has to keep 30 MHz inside 2.30 to 2.60 GHz at both passive crossings,
-settled and extracted. The passive crossings pull the two ends apart from the
-corners: fast transistors with high R and C give the lowest code 0, and slow
-transistors with low R and C the highest code 31.
+The band has to keep 30 MHz inside 2.30 to 2.60 GHz at every corner and both
+passive crossings, settled and extracted. The passive crossings pull the two
+ends apart from the corners: fast transistors with high R and C give the
+lowest code 0, and slow transistors with low R and C the highest code 31.
 
 The first cut read 2.2608 GHz at code 31 (ss_cold_lowrc) and 2.6325 GHz at
 code 0 (ff_hot_highrc), on the schematic before the tail filter had settled.
-The bank unit then went from 4.8 to 5.2 um with an 18 um switch and the pmos
-pair from 320 to 280 um. With the filter's bypass held closed (rst_n low) to
-stand for the settled state, on the schematic with estimated wire loads, run
-by hand in plain ngspice from a copy of the span deck:
+The bank unit then grew and the pairs were narrowed, and once the core and bank
+were drawn the band read 2.7056 to 2.0482 GHz at tt, 2.7330 to 2.1430 GHz at
+ss_cold_lowrc and 2.6678 to 1.9478 GHz at ff_hot_highrc (commit 2ac24b7, MIM
+5.4 um). That bank's step was 24 MHz near 2.44 GHz at tt and 28 MHz at
+ss_cold.
 
-==============  ==========  ===========
-Corner          code 0      code 31
-==============  ==========  ===========
-tt              2.7912 GHz  2.1203 GHz
-ss_cold         2.8050 GHz  2.0518 GHz
-ff_hot          2.7538 GHz  2.1641 GHz
-ss_cold_lowrc   2.8519 GHz  2.2195 GHz
-ff_hot_highrc   2.7180 GHz  2.0037 GHz
-==============  ==========  ===========
+The redraw for RF took the step from the MIM alone (5.03 um, switch kept at
+19.5 um), added the contact, via and bus resistance as lumped resistors, and
+redrew the core with gates strapped at both ends and guard rings. Code 0's
+capacitance in the bank bench at tt moved from 340.3 to 343.4 fF, inside the
+-18 to +28 fF that the band's two ends allowed. The band now reads:
 
-The drawn core and bank then brought code 0 at tt down to 2.477 GHz (settled,
-same run style), about 260 fF more fixed capacitance than the schematic
-estimates (see ``failures.rst``). The core pairs were cut to 100 and 180 um,
-the bank unit became 5.4 um with a 19.5 um switch, and the tail's steering
-switch was doubled to give back the headroom. The final figures, from
-``make crossings`` and from ``signoff run signoff/abelia_layout.toml`` on
-commit 2ac24b7 (the span bench reads 150 ns after enable, once the one-shot has
-released the filter):
+==================  ==========  ===========  ============================  ==========================
+Corner              code 0      code 31      margin (top, bottom)          run
+==================  ==========  ===========  ============================  ==========================
+tt                  {tt_0}  {tt_31}   {tt_m}                   {ci}
+ss_cold             {ss_0}  {ss_31}   {ss_m}                   {ci}
+ff_hot              {ff_0}  {ff_31}   {ff_m}                   {ci}
+ff_hot, 1.62 V      2.6922 GHz  2.1934 GHz   92, 107 MHz                   ``make crossings``
+ss_cold, 1.98 V     2.6882 GHz  2.0522 GHz   88, 248 MHz                   ``make crossings``
+ss_cold_lowrc       2.7286 GHz  2.2232 GHz   129, 77 MHz                   ``make crossings``
+ff_hot_highrc       2.6610 GHz  2.0272 GHz   61, 273 MHz                   ``make crossings``
+==================  ==========  ===========  ============================  ==========================
 
-==============  ==========  ===========  ============================
-Corner          code 0      code 31      margin (top, bottom)
-==============  ==========  ===========  ============================
-tt              2.7056 GHz  2.0482 GHz   106, 252 MHz
-ss_cold         2.7016 GHz  1.9756 GHz   102, 324 MHz
-ff_hot          2.6983 GHz  2.1129 GHz   98, 187 MHz
-ff_hot, 1.62 V  2.6939 GHz  2.1156 GHz   94, 184 MHz
-ss_cold, 1.98 V 2.6980 GHz  1.9711 GHz   98, 329 MHz
-ss_cold_lowrc   2.7330 GHz  2.1430 GHz   133, 157 MHz
-ff_hot_highrc   2.6678 GHz  1.9478 GHz   68, 352 MHz
-==============  ==========  ===========  ============================
-
-The first three rows are the layout configuration's, which simulates Magic's
-full netlist. The crossings simulate the reduced netlist, which reads within
-3.2 MHz of Magic's at the three corners.
+The crossings ran on commit da82780 (reduced netlists with the series
+estimate). The band also moves with the coil's Q, because a lower Q lowers the
+swing and with it the core's average capacitance. ``make low-q-coil`` raises
+the coil's Rs from 4.651 to 7.712 ohm (Q 5.48 at 2.44 GHz, an estimate of
+current crowding in the inner turns) and reads code 0 and code 31 at
+2.7471 and 2.0877 GHz at ss_cold and 2.7862 and 2.2637 GHz at ss_cold_lowrc,
+so code 31 keeps 36 MHz there (same commit). At a 4.95 um MIM the same run
+read 2.2828 GHz, 17 MHz short of the 30, which set the MIM at 5.03 um.
 
 Unit and slice extraction
 -------------------------
@@ -85,28 +80,30 @@ the pairs were narrowed rather than the band shifted.
 Crossings
 ---------
 
-``make crossings`` on commit 2ac24b7 ran the coil, span, startup, bypass,
-settle, bank, clock_input and divider benches once at each crossing. Every row
-held.
+``make crossings`` on commit da82780 ran the coil, span, startup, bypass,
+settle, bank, clock_input and divider benches once at each crossing, with the
+redrawn core and bank extracted and the series estimate lumped in. Every row
+held but the bank's Q at ff_hot_highrc, which reads 39.1 against the project's
+40 and is listed in ``signoff/pending``.
 
 ==================  ============  ============  ==============  ==============
 Figure              ff_hot 1.62V  ss_cold 1.98V ss_cold_lowrc   ff_hot_highrc
 ==================  ============  ============  ==============  ==============
 coil Q              (passive)     (passive)     9.62            7.04
-start-up, code 0    3.84 ns       3.56 ns       3.58 ns         4.26 ns
-start-up, code 31   6.86 ns       5.55 ns       4.66 ns         8.37 ns
-envelope spread     0.40 %        0.31 %        0.26 %          0.68 %
+start-up, code 0    4.09 ns       3.66 ns       3.58 ns         4.50 ns
+start-up, code 31   6.34 ns       5.41 ns       4.87 ns         7.56 ns
+envelope spread     0.41 %        0.30 %        0.20 %          0.73 %
 tail headroom       407 mV        329 mV        25.3 mV         739 mV
 bypass tau          7.59 ns       6.28 ns       7.28 ns         7.74 ns
 one-shot length     79.2 ns       100.9 ns      62.2 ns         125.9 ns
 injection           0.054 mV      -0.074 mV     0.110 mV        -0.036 mV
-gate error, 150 ns  0.101 mV      0.025 mV      0.189 mV        0.058 mV
-drift to 1 us       -0.006 %      -0.025 %      -0.009 %        -0.023 %
-bank Q, code 31     50.8          57.7          64.9            42.3
-bank stress         1.37 V        1.72 V        1.35 V          1.75 V
-bank off-state C    323 fF        355 fF        337 fF          340 fF
+gate error, 150 ns  0.113 mV      0.024 mV      0.182 mV        0.056 mV
+drift to 1 us       -0.006 %      -0.018 %      -0.009 %        -0.017 %
+bank Q, code 31     48.7          49.8          59.3            39.1
+bank stress         1.34 V        1.69 V        1.31 V          1.71 V
+bank off-state C    324 fF        361 fF        338 fF          344 fF
 clock input PM      92.2 deg      85.1 deg      73.6 deg        94.6 deg
-clock input settle  14.1 ns       20.9 ns       20.6 ns         25.2 ns
+clock input settle  13.4 ns       21.2 ns       16.8 ns         24.8 ns
 sleep current       4.18 uA       0.0003 uA     0.0002 uA       5.60 uA
 divider ratio       16            16            16              16
 divides at 3 GHz    yes           yes           yes             yes
@@ -114,7 +111,9 @@ divides at 3 GHz    yes           yes           yes             yes
 
 Note that the tail headroom at ss_cold_lowrc equals ss_cold's (25.3 mV),
 because it is a DC figure and no resistor of the tail carries DC current. The
-lowest bank Q of any run, 42.3, is at ff_hot_highrc, where the MIM is largest.
+lowest bank Q of any run is at ff_hot_highrc, where the MIM is largest and the
+switch slowest, and the drawing that the specification was signed off on read
+42.3 there without any series resistance.
 
 Supply ramps
 ------------

@@ -58,7 +58,7 @@ def figures(path):
 def frequency_against_code(spec, out):
     fig, axis = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for corner in CORNERS:
-        model = figures(spec / "model" / corner / "model" / "model.log")
+        model = figures(spec / "model" / corner / "model" / "sim.log")
         transistor = figures(spec / "model" / corner / "command.log")
         codes = list(range(32))
         axis.plot(codes, [model[f"f_code{c}_hz"] / 1e9 for c in codes], color=COLOURS[corner],
