@@ -145,17 +145,23 @@ Mismatch
 --------
 
 The carries bench runs 30 fixed-seed samples in CI. ``make mc`` runs 200 at
-tt, each a single transient with the codes stepped (commit 2ac24b7, 45 minutes
-on 8 cores). No sample falls short: the smallest step is 16.33 MHz (sample 143,
-at the 23 to 24 carry), and the three carries' steps spread as below.
+tt, each a single transient with the codes stepped. On commit 3252d7d (5.03 um
+MIM, series estimate lumped in; 101 minutes on 8 cores, which other runs shared
+for its first 20) no sample falls short: the smallest step is 14.69 MHz
+(sample 70, at the 23 to 24 carry), and the three carries' steps spread as
+below.
 
 =========  ==============  =======
 Carry      Range (MHz)     Sigma
 =========  ==============  =======
-7 to 8     25.92 to 26.59  0.12
-15 to 16   20.19 to 20.87  0.11
-23 to 24   16.33 to 16.75  0.07
+7 to 8     22.12 to 22.74  0.11
+15 to 16   17.68 to 18.30  0.10
+23 to 24   14.69 to 15.06  0.06
 =========  ==============  =======
 
 Each step moves by less than 0.7 MHz over the 200 samples, against a smallest
-step of 16.3 MHz, so the carries keep their order with a wide margin.
+step of 14.7 MHz, so the carries keep their order with a wide margin. The
+steps are about 0.85 of those of the 5.4 um unit (25.92 to 26.59, 20.19 to
+20.87 and 16.33 to 16.75 MHz on commit 2ac24b7). The frequency at a given code
+spreads more than its steps do: code 7 ranges over 2523.1 to 2541.2 MHz (sigma
+3.4 MHz) across the samples, which the search takes out.

@@ -12,7 +12,9 @@ reference and sets the bank code, so the oscillator lands within 50 MHz of
 2.44 GHz at every corner. The coil is a physical model (Greenhouse summation
 and the Yue–Wong pi model), written as a lumped subcircuit; it is not drawn.
 The core and the bank are drawn and every figure below that involves them
-comes from their extracted netlists (capacitance only).
+comes from their extracted netlists: Magic's wiring capacitance, with the
+layout script's estimate of the contact, via and bus resistance of the tank
+path lumped in (``doc/layout.rst``).
 
 Pins
 ----
@@ -77,7 +79,8 @@ until enable falls. A target outside the band ends at code 0 or 31 with done
 high. A window of 0, or a window that counts no edge, stops the search with
 error high and done low. One count edge at 64 cycles is 8 MHz of oscillator
 frequency, and a count equal to the target keeps the lower code, so the search
-can land up to one code step plus one count edge above 2.44 GHz.
+can land up to one code step plus one count edge above its target. One code
+step near 2.44 GHz is about 19 MHz at tt (table below).
 
 Performance
 -----------

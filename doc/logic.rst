@@ -164,8 +164,20 @@ which prints::
 freq_ghz is the model's frequency at the final code. The model takes its file
 as a parameter, so the top copies the +params file to
 ``abelia_cal_model_search.params`` in the working folder before the model reads
-it. Runs that share a folder share that copy, which is why each run needs its
-own folder.
+it. Runs that share a folder share that copy, which is why concurrent runs need
+folders of their own.
+
+``+ref_half_ps=N`` moves the reference's half period from its 15,625 ps. The
+calibrate bench uses it to sweep the target between the ratio pin's 8 MHz
+steps: it runs the search once for every ratio whose target lies in the
+model's band and for half periods of 15,625, 15,612, 15,599 and 15,587 ps
+(about 2 MHz apart at 2.44 GHz), and prints the largest distance of the chosen
+code's frequency from its target (``search_error_worst_mhz``), the same over
+targets of 2.30 to 2.60 GHz only (``search_error_band_mhz``), and the model's
+step between the two codes either side of 2.44 GHz (``step_near_target_mhz``).
+The search keeps a bit only when its count beats the target, so it lands above
+the target by up to one code step and one count edge; the sweep's worst case
+lies just above the frequency of a code.
 
 Running
 -------
