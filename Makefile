@@ -178,11 +178,12 @@ low-q-coil: extract
 flow:
 	$(PYTHON) flow/flow.py
 
-# The drawn blocks' configuration runs beside the macro's on two cores, so that it takes few from the
-# macro's runs ahead of selfcal, the longest; signoff starts the runs in the order of the locked rows.
+# The drawn blocks' configuration runs beside the macro's at a lower priority, so that it takes its
+# cores mostly once the macro's other runs have ended and selfcal, the longest, runs alone. signoff
+# starts the macro's runs in the order of the locked rows, which puts selfcal behind the carries.
 test: all extract
 	$(PYTHON) -m pytest -q tests
-	signoff run -j 2 signoff/abelia_layout.toml > build/signoff_layout.log 2>&1 & layout=$$!; \
+	nice -n 10 signoff run -j 3 signoff/abelia_layout.toml > build/signoff_layout.log 2>&1 & layout=$$!; \
 	signoff run signoff/abelia.toml > build/signoff_macro.log 2>&1; macro=$$?; \
 	wait $$layout; drawn=$$?; \
 	cat build/signoff_layout.log; echo; cat build/signoff_macro.log; \

@@ -249,9 +249,9 @@ wait for the work that the plan orders after the layout, and say so.
      - One code near 2.44 GHz moved the tank by 24 to 29 MHz, and the search
        could land up to 42 MHz high.
      - The bank's step comes from a smaller MIM alone (5.03 um, switch kept).
-     - span at every corner and crossing (``corners.rst``); the calibrate
-       bench prints the step near 2.44 GHz and the worst search error over a
-       sweep of the target.
+     - span at every corner and crossing (``corners.rst``); the model bench
+       prints the step near 2.44 GHz and the worst search error over a sweep
+       of the target.
    * - R25
      - high
      - Standby draws 2.06 mA and loses the code.

@@ -168,7 +168,7 @@ it. Runs that share a folder share that copy, which is why concurrent runs need
 folders of their own.
 
 ``+ref_half_ps=N`` moves the reference's half period from its 15,625 ps. The
-calibrate bench uses it to sweep the target between the ratio pin's 8 MHz
+model bench uses it to sweep the target between the ratio pin's 8 MHz
 steps: it runs the search once for every ratio whose target lies in the
 model's band and for half periods of 15,625, 15,612, 15,599 and 15,587 ps
 (about 2 MHz apart at 2.44 GHz), and prints the largest distance of the chosen
