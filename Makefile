@@ -178,17 +178,18 @@ low-q-coil: extract
 flow:
 	$(PYTHON) flow/flow.py
 
-# The drawn blocks' configuration runs beside the macro's at a lower priority, so that it takes its
-# cores mostly once the macro's other runs have ended and selfcal, the longest, runs alone. signoff
-# starts the macro's runs in the order of the locked rows, which puts selfcal behind the carries.
+# The unit tests and the drawn blocks' configuration run beside the macro's, the latter at a lower
+# priority, so that it takes its cores mostly once the macro's other runs have ended and selfcal, the
+# longest, runs alone. signoff starts the macro's runs in the order of the locked rows, which puts
+# selfcal behind the carries. The target fails if any of the three fails.
 test: all extract
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & unit=$$!; \
 	nice -n 10 signoff run -j 3 signoff/abelia_layout.toml > build/signoff_layout.log 2>&1 & layout=$$!; \
 	signoff run signoff/abelia.toml > build/signoff_macro.log 2>&1; macro=$$?; \
-	wait $$layout; drawn=$$?; \
-	cat build/signoff_layout.log; echo; cat build/signoff_macro.log; \
+	wait $$unit; tests=$$?; wait $$layout; drawn=$$?; \
+	cat build/pytest.log; echo; cat build/signoff_layout.log; echo; cat build/signoff_macro.log; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
-	[ $$drawn = 0 ] && [ $$macro = 0 ]
+	[ $$tests = 0 ] && [ $$drawn = 0 ] && [ $$macro = 0 ]
 
 clean:
 	rm -rf build

@@ -121,7 +121,7 @@ def model_search(binary, params_path, window=WINDOW, ratio=RATIO, half_period_ps
     return figures["code"]
 
 
-def sweep(frequencies):
+def search_targets(frequencies):
     """(ratio, reference half period) of every target of the sweep that lies inside the model's band."""
     low, high = min(frequencies.values()), max(frequencies.values())
     return [(ratio, half) for ratio in range(math.floor(low / RATIO_STEP_HZ), math.ceil(high / RATIO_STEP_HZ) + 1)
@@ -168,7 +168,7 @@ def bank_weight_error(params):
 def main():
     try:
         directory, header, netlist, temp = model_fit.corner_files()
-        params, sweep = model_fit.fit(directory / "fit", header, netlist, temp)
+        params, _ = model_fit.fit(directory / "fit", header, netlist, temp)
         params_path = directory / "model.params"
         model_fit.write_params(params_path, params, os.environ.get("SIGNOFF_CORNER", "?"))
         folder, log = model_fit.run_ngspice(directory, "transistor", vco_deck(header, netlist, CODES))
@@ -177,7 +177,7 @@ def main():
         frequencies = {code: row["f"] for code, row in model.items()}
         binary = compile_icarus(directory / "search", SEARCH_SOURCES)
         picks = {target_hz(ratio, half): model_search(binary, params_path, ratio=ratio, half_period_ps=half)
-                 for ratio, half in sweep(frequencies)}
+                 for ratio, half in search_targets(frequencies)}
         worst, worst_target = worst_search_error(frequencies, picks)
         band, band_target = worst_search_error(
             frequencies, {target: pick for target, pick in picks.items() if BAND_HZ[0] <= target <= BAND_HZ[1]})

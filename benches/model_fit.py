@@ -2,6 +2,7 @@
 """Fit of the VCO model at the corner signoff runs: tank admittance from sine-driven blocks."""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import re
@@ -21,6 +22,12 @@ SETTLE_PERIODS = 24
 MEASURE_PERIODS = 6
 POINTS_PER_PERIOD = 200
 ODD_HARMONICS = (3, 5, 7)
+
+# The fit's runs are independent within each of its three stages, so up to FIT_WORKERS of them run
+# at once, at the lowest priority: they use cores that sign-off's own runs leave idle and never
+# slow those runs down. Each run's figures are the same whatever the order.
+FIT_WORKERS = 4
+FIT_NICENESS = 19
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -49,13 +56,16 @@ def corner_files():
     return directory, header, netlist, temp
 
 
-def run_ngspice(directory, name, deck):
+def run_ngspice(directory, name, deck, niceness=0):
     """Runs one deck in its own folder, returns the log; any ngspice error is fatal."""
     folder = Path(directory) / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     (folder / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    command = ["ngspice", "-b", "run.sp"]
+    if niceness:
+        command = ["nice", "-n", str(niceness)] + command
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*error\s*:|timestep too small", log, re.IGNORECASE | re.MULTILINE):
@@ -176,7 +186,8 @@ def drive(directory, header, netlist, code, amplitude, third=0j, tag=""):
     folder = Path(directory) / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "fixture.spice").write_text(tank_without_coil((ROOT / "analog/abelia_vco.spice").read_text()))
-    folder, _ = run_ngspice(directory, name, drive_deck(header, netlist, "tank", code, amplitude, third))
+    folder, _ = run_ngspice(directory, name, drive_deck(header, netlist, "tank", code, amplitude, third),
+                            niceness=FIT_NICENESS)
     time, (v_p, v_n, v_mid, i_p, i_n) = read_wrdata(folder / "drive.txt", 5)
 
     # current into the tank at tank_p; vp's own current flows out of tank_p
@@ -232,7 +243,18 @@ def coil_elements(path, temp):
 def fit(directory, header, netlist, temp):
     """Model parameters at this corner."""
     coil = coil_elements(ROOT / "analog/abelia_coil.spice", temp)
-    sweep = [drive(directory, header, netlist, 0, a) for a in AMPLITUDES]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=FIT_WORKERS) as pool:
+        return _fit(pool, coil, directory, header, netlist, temp)
+
+
+def _fit(pool, coil, directory, header, netlist, temp):
+    """fit's stages: swing sweep and bank bits, first third-harmonic guess, balanced third harmonic."""
+    def drive_all(jobs):
+        return list(pool.map(lambda job: drive(directory, header, netlist, *job), jobs))
+
+    # tank at code 0 at each swing, and each bank bit alone at the reference swing
+    runs = drive_all([(0, a) for a in AMPLITUDES] + [(1 << k, REFERENCE_AMPLITUDE) for k in range(5)])
+    sweep, bits = runs[:len(AMPLITUDES)], runs[len(AMPLITUDES):]
     amplitudes = np.array([point["amplitude"] for point in sweep])
     offsets = amplitudes - REFERENCE_AMPLITUDE
 
@@ -242,15 +264,15 @@ def fit(directory, header, netlist, temp):
     # same run gives the coil-less tank's own admittance at the third harmonic, which is far from
     # 3 w C while the core clips.
     omega3 = 3 * 2 * math.pi * FIT_FREQUENCY
-    mixing, third_c, third_g = [], [], []
-    for point in sweep:
-        guess = -point["current"][3] / (coil_admittance(coil, omega3, temp) + 1j * omega3 * point["c"])
-        first = drive(directory, header, netlist, 0, point["amplitude"], guess)
-        tank3 = (first["current"][3] - point["current"][3]) / guess
+    guesses = [-p["current"][3] / (coil_admittance(coil, omega3, temp) + 1j * omega3 * p["c"]) for p in sweep]
+    firsts = drive_all([(0, p["amplitude"], guess) for p, guess in zip(sweep, guesses)])
+    tanks3 = [(first["current"][3] - p["current"][3]) / guess for p, first, guess in zip(sweep, firsts, guesses)]
 
-        # one Newton step onto the V3 that the coil and the clipping core agree on
-        third = -point["current"][3] / (tank3 + coil_admittance(coil, omega3, temp))
-        with_third = drive(directory, header, netlist, 0, point["amplitude"], third, tag="_balanced")
+    # one Newton step onto the V3 that the coil and the clipping core agree on
+    thirds = [-p["current"][3] / (tank3 + coil_admittance(coil, omega3, temp)) for p, tank3 in zip(sweep, tanks3)]
+    balanced = drive_all([(0, p["amplitude"], third, "_balanced") for p, third in zip(sweep, thirds)])
+    mixing, third_c, third_g = [], [], []
+    for point, tank3, third, with_third in zip(sweep, tanks3, thirds, balanced):
         transfer = (with_third["admittance"] - point["admittance"]) / third
         mixing.append(-transfer * point["current"][3])
         third_c.append(tank3.imag / omega3)
@@ -265,9 +287,8 @@ def fit(directory, header, netlist, temp):
     tc2, tc1, tc0 = np.polyfit(offsets, third_c, 2)
     tg2, tg1, tg0 = np.polyfit(offsets, third_g, 2)
 
-    # bank bits, each alone at the reference swing
+    # bank bits against code 0 at the reference swing
     base = next(p for p in sweep if p["amplitude"] == REFERENCE_AMPLITUDE)
-    bits = [drive(directory, header, netlist, 1 << k, REFERENCE_AMPLITUDE) for k in range(5)]
 
     params = {"temp_c": temp}
     params.update(coil)

@@ -21,7 +21,7 @@ def test_ratio_305_is_2440_mhz_and_a_shorter_reference_period_raises_the_target(
 
 
 def test_sweep_covers_the_table_in_steps_of_about_2_mhz():
-    targets = sorted(model.target_hz(ratio, half) for ratio, half in model.sweep(TABLE))
+    targets = sorted(model.target_hz(ratio, half) for ratio, half in model.search_targets(TABLE))
     assert min(targets) >= 2.43e9 and max(targets) <= 2.50e9
     assert targets[0] - 2.43e9 < 2.5e6 and 2.50e9 - targets[-1] < 2.5e6
     assert max(high - low for low, high in zip(targets, targets[1:])) < 2.5e6
@@ -89,3 +89,25 @@ def test_model_search_on_a_garbled_parameter_file_fails(search_top, tmp_path):
     garbled.write_text((ROOT / "tests/cases/model_tt.params").read_text().replace("e-", "x-", 1))
     with pytest.raises(FitError):
         model.model_search(search_top, garbled)
+
+
+def test_bench_runs_end_to_end_with_its_simulators_stubbed(monkeypatch, tmp_path, capsys):
+    """The bench's own wiring, from the fit to the printed sweep, on a linear table of 32 codes."""
+    table = {code: 2.70e9 - code * 20e6 for code in range(32)}
+    monkeypatch.setattr(model.model_fit, "corner_files", lambda: (tmp_path, "header", "netlist", 27.0))
+    monkeypatch.setattr(model.model_fit, "fit",
+                        lambda *args: ({f"dc{k}": 2 ** k * 1e-15 for k in range(5)}, [{"amplitude": 1.0}]))
+    monkeypatch.setattr(model.model_fit, "write_params", lambda *args: None)
+    monkeypatch.setattr(model.model_fit, "run_ngspice", lambda *args: (tmp_path, ""))
+    monkeypatch.setattr(model, "vco_deck", lambda *args: "")
+    monkeypatch.setattr(model, "parse_transistor", lambda log, codes: {c: (table[c], 0.5) for c in codes})
+    monkeypatch.setattr(model, "model_table", lambda *args: {
+        c: {"f": f, "amplitude": 0.5, "f_no_harmonic": f, "f_no_coil_loss": f} for c, f in table.items()})
+    monkeypatch.setattr(model, "compile_icarus", lambda *args: tmp_path / "sim.vvp")
+    monkeypatch.setattr(model, "model_search", lambda binary, params, ratio, half_period_ps: min(
+        table, key=lambda c: abs(table[c] - model.target_hz(ratio, half_period_ps))))
+    assert model.main() == 0
+    printed = capsys.readouterr().out
+    assert "step_near_target_mhz = 20.000" in printed
+    worst = float(printed.split("search_error_worst_mhz = ")[1].split()[0])
+    assert 9.0 < worst <= 10.0
