@@ -1,6 +1,5 @@
 abelia_vco carries: frequency drop across the major carries, under mismatch
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include analog/abelia_vco.spice
 .include benches/kick.spice
 .option num_threads=1
 
@@ -33,7 +32,24 @@ rcode2 code2_drive code2 100
 rcode3 code3_drive code3 100
 rcode4 code4_drive code4 100
 
-xvco vdd 0 ibias enable rst_n code0 code1 code2 code3 code4 out_p out_n div_out abelia_vco
+* abelia_vco without its divider, whose input is left as 12 fF (the gate of its first stage's clocked
+* devices, 8.3 um at 0.15 um, and 1 fF of wire). The divider sits behind the buffer and the clock
+* input, is nearly half of the run's time, and moves no step by more than 0.014 MHz (sample 7 at tt).
+* tests/test_carries_deck.py holds these lines to abelia_vco's.
+.subckt carries_vco vdd vss ibias enable rst_n code0 code1 code2 code3 code4 out_p out_n
+xcoil tank_p tank_n vss abelia_coil
+cw_route_p tank_p vss 30f
+cw_route_n tank_n vss 30f
+xcore tank_p tank_n tail vdd vss abelia_core
+xbank tank_p tank_n code0 code1 code2 code3 code4 enable vdd vss abelia_bank
+xtail ibias enable rst_n tail nbias vdd vss abelia_tail
+xbuffer tank_p tank_n nbias enable out_p out_n vdd vss abelia_buffer
+xclock out_p clock enable vdd vss abelia_clock_input
+cdivider clock vss 12f
+xclock_dummy out_n clock_dummy vss vdd vss abelia_clock_input
+.ends carries_vco
+
+xvco vdd 0 ibias enable rst_n code0 code1 code2 code3 code4 out_p out_n carries_vco
 cload_p out_p 0 50f
 cload_n out_n 0 50f
 
