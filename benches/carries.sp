@@ -34,7 +34,8 @@ rcode4 code4_drive code4 100
 
 * abelia_vco without its divider, whose input is left as 12 fF (the gate of its first stage's clocked
 * devices, 8.3 um at 0.15 um, and 1 fF of wire). The divider sits behind the buffer and the clock
-* input, is nearly half of the run's time, and moves no step by more than 0.014 MHz (sample 7 at tt).
+* input and is nearly half of the run's time; without it the 30 samples at tt read each of their 90
+* steps within 0.033 MHz of the same samples with it.
 * tests/test_carries_deck.py holds these lines to abelia_vco's.
 .subckt carries_vco vdd vss ibias enable rst_n code0 code1 code2 code3 code4 out_p out_n
 xcoil tank_p tank_n vss abelia_coil
