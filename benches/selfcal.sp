@@ -3,7 +3,10 @@ abelia_tank selfcal: the whole circuit from reset with the 64-cycle window
 .include analog/abelia_vco.spice
 .include analog/abelia_tank.spice
 .include benches/kick.spice
+* KLU in place of the default sparse solver: at tt the same five counts, code and final frequency
+* (to 10 digits) in 13% less time: 44.9 against 51.5 minutes of one core, run side by side
 .option num_threads=1
+.option klu
 .model abelia_cal_model d_cosim simulation="$ROOT/build/cosim/abelia_cal_cosim.so"
 
 * window 64, ratio 305 (2.44 GHz over 16 x 32 MHz, in 1/64)
