@@ -49,9 +49,9 @@ capacitance in the bank bench at tt moved from 340.3 to 343.4 fF, inside the
 ==================  ==========  ===========  ============================  ==========================
 Corner              code 0      code 31      margin (top, bottom)          run
 ==================  ==========  ===========  ============================  ==========================
-tt                  {tt_0}  {tt_31}   {tt_m}                   {ci}
-ss_cold             {ss_0}  {ss_31}   {ss_m}                   {ci}
-ff_hot              {ff_0}  {ff_31}   {ff_m}                   {ci}
+tt                  2.6982 GHz  2.1291 GHz   98, 171 MHz                   CI, bb32701
+ss_cold             2.6914 GHz  2.0577 GHz   91, 242 MHz                   CI, bb32701
+ff_hot              2.6934 GHz  2.1915 GHz   93, 108 MHz                   CI, bb32701
 ff_hot, 1.62 V      2.6922 GHz  2.1934 GHz   92, 107 MHz                   ``make crossings``
 ss_cold, 1.98 V     2.6882 GHz  2.0522 GHz   88, 248 MHz                   ``make crossings``
 ss_cold_lowrc       2.7286 GHz  2.2232 GHz   129, 77 MHz                   ``make crossings``
@@ -165,3 +165,11 @@ steps are about 0.85 of those of the 5.4 um unit (25.92 to 26.59, 20.19 to
 20.87 and 16.33 to 16.75 MHz on commit 2ac24b7). The frequency at a given code
 spreads more than its steps do: code 7 ranges over 2523.1 to 2541.2 MHz (sigma
 3.4 MHz) across the samples, which the search takes out.
+
+Since commit 8f6a96e the carries bench simulates abelia_vco without its
+divider, whose clock input then drives 12 fF, because the divider was nearly
+half of each sample's time and CI waits for the 30 samples before selfcal
+starts. The 30 samples at tt read each of their 90 steps within 0.033 MHz of
+the same samples with the divider (``signoff sim signoff/abelia.toml carries``
+on commit 8f6a96e against CI's run of commit 023a89d), and the same smallest
+step, 14.74 MHz at sample 17. The 200 samples above ran with the divider.

@@ -59,7 +59,7 @@ Modes
 ===========  ===================================  ==========================================
 Mode         Pins                                 Supply
 ===========  ===================================  ==========================================
-running      enable high, ibias on                7.69 mW at tt (code 0; 7.54 mW at code 31)
+running      enable high, ibias on                7.69 mW at tt (code 0; 7.56 mW at code 31)
                                                   from the transistors, plus about 0.43 mW of
                                                   calibration logic (flow estimate)
 standby      enable low, ibias on                 2.06 mA at tt; the tail current is parked in
@@ -86,40 +86,48 @@ Performance
 -----------
 
 Every figure below comes from CI's run of ``make test`` on a clean clone of
-commit a749d50 on 2026-12-26, which ended SIGNOFF PASS for both
+commit bb32701 on 2026-12-26, which ended SIGNOFF PASS for both
 ``signoff/abelia.toml`` and ``signoff/abelia_layout.toml``. "Extracted" means
-the drawn core and bank simulated from their extracted netlists (capacitance
-only, reduced by ``layout/reduce_extracted.py``) with the coil, tail, buffer,
-clock input and divider as schematics; signoff's own report calls such a run
-"on the schematic" because some of its blocks are. The bench column names the
-bench that printed the figure.
+the drawn core and bank simulated from their extracted netlists: Magic's wiring
+capacitance, reduced by ``layout/reduce_extracted.py``, with the layout
+script's estimate of the contact, via and bus resistance of the tank path
+lumped in (``doc/layout.rst``), and the coil, tail, buffer, clock input and
+divider as schematics; signoff's own report calls such a run "on the
+schematic" because some of its blocks are. "Extracted (layout)" means Magic's
+own netlist of the core and bank, without the resistance estimate, in the
+layout configuration. The bench column names the bench that printed the
+figure.
 
 ============================================  ================  ==========  ==========  ==========  ==============  ===========
 Row                                           Limit             tt          ss_cold     ff_hot      Source          Bench
 ============================================  ================  ==========  ==========  ==========  ==============  ===========
 coil_q                                        >= 7              8.04                                coil model      coil
-span_top                                      >= 2.60 GHz       2.7038      2.7017      2.6951      extracted       span
-span_bottom                                   <= 2.30 GHz       2.0488      1.9760      2.1139      extracted       span
-carries_monotonic                             >= 0 MHz          16.43                               extracted       carries
-calibrated_frequency                          <= 50 MHz         14.26       31.97       20.06       model and       calibrate
-                                                                (code 9)    (code 7)    (code 10)   extracted
-window_counts                                 <= 1 edge         0.517       0.770       0.474       extracted and   search
+span_top                                      >= 2.60 GHz       2.6982      2.6914      2.6934      extracted       span
+span_bottom                                   <= 2.30 GHz       2.1291      2.0577      2.1915      extracted       span
+span_top                                      >= 2.60 GHz       2.7008      2.6928      2.6975      extracted       span
+                                                                                                    (layout)
+span_bottom                                   <= 2.30 GHz       2.1295      2.0572      2.1925      extracted       span
+                                                                                                    (layout)
+carries_monotonic (worst of 30 samples)       >= 0 MHz          14.74                               extracted       carries
+calibrated_frequency                          <= 50 MHz         8.72        11.72       21.98       model and       calibrate
+                                                                (code 11)   (code 9)    (code 12)   extracted
+window_counts                                 <= 1 edge         0.706       0.748       0.905       extracted and   search
                                                                                                     model
 window_decisions                              0                 0           0           0           extracted       search
-calibrated_frequency_from_reset               <= 50 MHz         14.29                               extracted       selfcal
-                                                                (code 9)
-phase_noise (worst of codes 0, 16, 31)        <= -108 dBc/Hz    -118.00     -120.35     -116.03     extracted,      noise
+calibrated_frequency_from_reset               <= 50 MHz         8.58                                extracted       selfcal
+                                                                (code 11)
+phase_noise (worst of codes 0, 16, 31)        <= -108 dBc/Hz    -117.54     -119.95     -115.51     extracted,      noise
                                                                                                     estimate
-phase_noise_stretch                           <= -114 dBc/Hz    -118.00                             extracted,      noise
+phase_noise_stretch                           <= -114 dBc/Hz    -117.54                             extracted,      noise
                                                                                                     estimate
-startup_code0                                 <= 100 ns                     3.80                    extracted       startup
-startup_code31                                <= 100 ns                     5.89                    extracted       startup
+startup_code0                                 <= 100 ns                     4.18                    extracted       startup
+startup_code31                                <= 100 ns                     6.19                    extracted       startup
 power                                         <= 13 mW          7.69                                extracted       power
 power_stretch                                 <= 8 mW           7.69                                extracted       power
-model_agreement                               <= 0.5 %          0.203       0.113       0.075       model and       model
+model_agreement                               <= 0.5 %          0.195       0.198       0.093       model and       model
                                                                                                     extracted
 clock_input_stability                         >= 60 deg         87.7        78.4        93.2        schematic       clock_input
-clock_input_startup                           <= 125 ns         18.1        29.4        17.0        extracted       clock_input
+clock_input_startup                           <= 125 ns         17.9        29.2        16.9        extracted       clock_input
 logic_bench                                   0                 0                                   RTL and model   logic
 logic_reset                                   0                 0                                   RTL, Icarus     logic
 flow_routing                                  0                 0                                   OpenROAD        flow
@@ -129,29 +137,47 @@ flow_setup_fast                               >= 0 ns           3.811           
 flow_hold_fast                                >= 0 ns           0.140                               OpenROAD        flow
 ============================================  ================  ==========  ==========  ==========  ==============  ===========
 
+Beside calibrated_frequency, the model bench of the same run prints how far the
+search can land from any target, not only from 2.44 GHz. It runs the model's
+own 64-cycle search for every target of the model's band, in steps of about
+2 MHz (four reference periods between two ratio steps, ``doc/logic.rst``):
+
+============================================  ==========  ==========  ==========  ==============  ===========
+Figure                                        tt          ss_cold     ff_hot      Source          Bench
+============================================  ==========  ==========  ==========  ==============  ===========
+one code step near 2.44 GHz                   19.4 MHz    22.8 MHz    16.3 MHz    model           model
+worst search error, every target of the band  30.9 MHz    33.9 MHz    26.9 MHz    model           model
+worst search error, targets 2.30 to 2.60 GHz  29.6 MHz    33.2 MHz    26.9 MHz    model           model
+============================================  ==========  ==========  ==========  ==============  ===========
+
 The project's own rows:
 
 ============================================  ================  ==========  ==========  ==========  ==============  ===========
 Row                                           Limit             tt          ss_cold     ff_hot      Source          Bench
 ============================================  ================  ==========  ==========  ==========  ==============  ===========
 tail_headroom                                 >= 0 mV                       25.3                    extracted       startup
-tail_settle                                   <= 0.5 mV         0.052       0.101       0.019       extracted       settle
+tail_settle                                   <= 0.5 mV         0.053       0.076       0.019       extracted       settle
 tail_bypass_tau                               <= 10 ns          6.97        8.32        6.70        schematic       bypass
 tail_bypass_release                           <= 150 ns         89.8        103.7       74.2        schematic       bypass
 tail_bypass_length                            >= 5              12.9        12.5        11.1        schematic       bypass
-startup_envelope                              <= 2 %            0.37        0.43        0.37        extracted       startup
-bank_switch_stress                            <= 1.95 V         1.55        1.40        1.68        extracted       bank
-bank_off_capacitance                          <= 375 fF         340.3       359.5       320.3       extracted       bank
-bank_q                                        >= 40             54.8        48.4        56.7        extracted       bank
-model_bank_weights                            <= 1 %            0.087       0.060       0.098       model fit       model (1)
+startup_envelope                              <= 2 %            0.34        0.40        0.38        extracted       startup
+bank_switch_stress                            <= 1.95 V         1.51        1.37        1.64        extracted       bank
+bank_off_capacitance                          <= 375 fF         343.4       365.1       321.0       extracted       bank
+bank_q (with the series estimate)             >= 40             49.9        43.5        53.3        extracted       bank
+model_bank_weights                            <= 1 %            0.139       0.094       0.158       model fit       calibrate
 divider_ratio                                 16                16          16          16          schematic       divider
 divider_top_speed                             1                 1           1           1           schematic       divider
 power_down_current                            <= 10 uA          0.062       0.0002      5.6         extracted       clock_input
+core_tank_balance                             <= 1 %            0.265                               extracted       tank_balance
+                                                                                                    (layout)
+bank_tank_balance                             <= 1 %            0.429                               extracted       tank_balance
+                                                                                                    (layout)
 ============================================  ================  ==========  ==========  ==========  ==============  ===========
 
-(1) The row now reads the calibrate bench's fit, the same fit, which gave the
-same 0.06% at ss_cold (``signoff sim signoff/abelia.toml calibrate --corner
-ss_cold``).
+The bank's Q at code 31 reads 39.1 at the ff_hot_highrc crossing (``make
+crossings``, ``doc/corners.rst``), under the project's 40; it stands in
+``signoff/pending``. Without the series estimate the bank bench reads 63.6,
+55.9 and 66.1 at the three corners (``make capacitance-only``).
 
 The model's error at each code, in % of the transistor frequency (model
 bench, same run):
@@ -159,11 +185,11 @@ bench, same run):
 =======  ========  ========  ========
 Code     tt        ss_cold   ff_hot
 =======  ========  ========  ========
-0        -0.042    -0.022    +0.020
-8        -0.100    -0.050    -0.026
-16       -0.141    -0.053    -0.053
-24       -0.175    -0.077    -0.066
-31       -0.203    -0.113    -0.075
+0        -0.195    -0.198    -0.093
+8        -0.178    -0.157    -0.074
+16       -0.173    -0.119    -0.061
+24       -0.179    -0.107    -0.050
+31       -0.187    -0.118    -0.044
 =======  ========  ========  ========
 
 The power row is the transistors' figure. The calibration logic adds about

@@ -333,9 +333,14 @@ wait for the work that the plan orders after the layout, and say so.
        benches add to it.
      - signoff starts the runs in the order of the locked rows, and the 30
        carries samples come before selfcal, so the project cannot start it
-       first. The layout configuration runs on two cores beside the macro's,
-       and no new extraction was added. The 30-minute aim stays unmet.
-     - CI's wall time and selfcal's in the README.
+       first. The carries bench leaves out the divider, which halves each
+       sample, so selfcal starts 6 minutes in rather than 10; the selfcal deck
+       uses KLU (13% less time, the same figures); the model's fit runs four
+       runs at a time at the lowest priority; the unit tests and the layout
+       configuration, at a lower priority, run beside the macro's. No new
+       extraction was added. The 30-minute aim stays unmet.
+     - CI's run of commit bb32701: 57 minutes, selfcal 46.4 minutes from 6.2
+       minutes in (README).
    * - R40
      - medium
      - With the coil's Q at 5.5, code 31 at ss_cold_lowrc rises.

@@ -286,6 +286,28 @@ and 66.1 (``make capacitance-only``). The drawing that the specification was
 signed off on read 54.8, 48.4 and 56.7 without the estimate and 30.1 at tt with
 it.
 
+The span and noise benches at tt and ss_cold were run once without the
+estimate (``make capacitance-only`` on commit da82780, the same drawing), beside
+CI's run of commit bb32701, which simulates it lumped in. Both are
+extracted; the noise figures are the noise bench's Leeson estimate:
+
+=================================  ==========  ==========  ==========  ==========
+Figure                             tt, C only  tt, with R  ss_cold,    ss_cold,
+                                                           C only      with R
+=================================  ==========  ==========  ==========  ==========
+span, code 0 (GHz)                 2.6988      2.6982      2.6926      2.6914
+span, code 31 (GHz)                2.1303      2.1291      2.0577      2.0577
+tank Q, code 0                     6.01        5.82        7.01        6.80
+tank Q, code 31                    6.20        6.03        7.39        7.16
+swing, code 0 (V)                  1.293       1.254       1.480       1.445
+phase noise at 1 MHz, code 0       -118.08     -117.54     -120.45     -119.95
+phase noise at 1 MHz, code 31      -120.97     -120.47     -124.14     -123.62
+=================================  ==========  ==========  ==========  ==========
+
+The drawn resistance takes about 3% off the tank's Q, 3% off the swing and
+0.5 dB off the phase noise, and moves the band by 1.2 MHz or less; most of the
+tank's loss is the coil's (Q 8.0).
+
 Reduced netlist
 ---------------
 

@@ -66,103 +66,117 @@ then draws leakage only.
 ## Results
 
 The figures come from CI's run of `make test` on a clean clone of commit
-a749d50 on 2026-12-26, in which `signoff run signoff/abelia.toml` and
+bb32701 on 2026-12-26, in which `signoff run signoff/abelia.toml` and
 `signoff run signoff/abelia_layout.toml` both ended SIGNOFF PASS. In every
 bench of the macro's configuration the drawn core and bank are simulated
-extracted (capacitance only, from the netlist that `layout/reduce_extracted.py`
-makes of Magic's) and the coil, tail, buffer, clock input and divider as
-schematics; signoff's own table calls such a run "on the schematic" because
-some of its blocks are. The layout configuration simulates Magic's own netlist
-of the core and bank. The frequency, amplitude and power are read 150 ns or
-more after enable, once the tail filter's bypass has released. The model rows
-compare the SystemVerilog model, fitted at each corner inside the bench that
-uses it, with the transistors (`doc/model.rst`). `doc/datasheet.rst` holds the
-same figures with the pins, modes and curves.
+extracted: Magic's wiring capacitance, reduced by `layout/reduce_extracted.py`,
+with the layout script's estimate of the contact, via and bus resistance of
+the tank path lumped in (`doc/layout.rst`). The coil, tail, buffer, clock input
+and divider are schematics, and signoff's own table calls such a run "on the
+schematic" because some of its blocks are. The layout configuration simulates
+Magic's own netlist of the core and bank, without the resistance estimate. The
+frequency, amplitude and power are read 150 ns or more after enable, once the
+tail filter's bypass has released. The model rows compare the SystemVerilog
+model, fitted at each corner inside the bench that uses it, with the
+transistors (`doc/model.rst`). `doc/datasheet.rst` holds the same figures with
+the pins, modes and curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | coil_q, coil Q at 2.44 GHz | >= 7 | 8.04 | | | coil model |
-| span_top, code 0, Magic's extraction | >= 2.60 GHz | 2.7056 | 2.7016 | 2.6983 | extracted (abelia_layout) |
-| span_bottom, code 31, Magic's extraction | <= 2.30 GHz | 2.0482 | 1.9756 | 2.1129 | extracted (abelia_layout) |
-| span_top, code 0, reduced extraction | >= 2.60 GHz | 2.7038 | 2.7017 | 2.6951 | extracted |
-| span_bottom, code 31, reduced extraction | <= 2.30 GHz | 2.0488 | 1.9760 | 2.1139 | extracted |
-| carries_monotonic, smallest step at 7/8, 15/16, 23/24 | >= 0 MHz | 16.43 (worst of 30 samples) | | | extracted |
-| calibrated_frequency, the model's 64-cycle search, then the transistors at its code | <= 50 MHz | 14.26 (code 9) | 31.97 (code 7) | 20.06 (code 10) | model and extracted |
-| window_counts, 2-cycle windows against the model's counts | <= 1 edge | 0.517 | 0.770 | 0.474 | extracted and model |
+| span_top, code 0, Magic's extraction | >= 2.60 GHz | 2.7008 | 2.6928 | 2.6975 | extracted (abelia_layout) |
+| span_bottom, code 31, Magic's extraction | <= 2.30 GHz | 2.1295 | 2.0572 | 2.1925 | extracted (abelia_layout) |
+| span_top, code 0, reduced extraction | >= 2.60 GHz | 2.6982 | 2.6914 | 2.6934 | extracted |
+| span_bottom, code 31, reduced extraction | <= 2.30 GHz | 2.1291 | 2.0577 | 2.1915 | extracted |
+| carries_monotonic, smallest step at 7/8, 15/16, 23/24 | >= 0 MHz | 14.74 (worst of 30 samples) | | | extracted |
+| calibrated_frequency, the model's 64-cycle search, then the transistors at its code | <= 50 MHz | 8.72 (code 11) | 11.72 (code 9) | 21.98 (code 12) | model and extracted |
+| window_counts, 2-cycle windows against the model's counts | <= 1 edge | 0.706 | 0.748 | 0.905 | extracted and model |
 | window_decisions | 0 | 0 | 0 | 0 | extracted |
-| calibrated_frequency_from_reset (selfcal) | <= 50 MHz | 14.29 (code 9, 2.4543 GHz) | | | extracted |
-| phase_noise, worst of codes 0, 16, 31 (Leeson estimate) | <= -108 dBc/Hz | -118.00 | -120.35 | -116.03 | extracted, estimate |
-| phase_noise_stretch | <= -114 dBc/Hz | -118.00 | | | extracted, estimate |
-| startup_code0, startup_code31 | <= 100 ns | | 3.80, 5.89 | | extracted |
+| calibrated_frequency_from_reset (selfcal) | <= 50 MHz | 8.58 (code 11, 2.4486 GHz) | | | extracted |
+| phase_noise, worst of codes 0, 16, 31 (Leeson estimate) | <= -108 dBc/Hz | -117.54 | -119.95 | -115.51 | extracted, estimate |
+| phase_noise_stretch | <= -114 dBc/Hz | -117.54 | | | extracted, estimate |
+| startup_code0, startup_code31 | <= 100 ns | | 4.18, 6.19 | | extracted |
 | power, worse of codes 0 and 31, 150 to 250 ns after enable | <= 13 mW | 7.69 | | | extracted |
 | power_stretch | <= 8 mW | 7.69 | | | extracted |
-| model_agreement, codes 0, 8, 16, 24, 31 | <= 0.5 % | 0.203 | 0.113 | 0.075 | model and extracted |
+| model_agreement, codes 0, 8, 16, 24, 31 | <= 0.5 % | 0.195 | 0.198 | 0.093 | model and extracted |
 | clock_input_stability, phase margin | >= 60 deg | 87.7 | 78.4 | 93.2 | schematic |
-| clock_input_startup, settling after enable | <= 125 ns | 18.1 | 29.4 | 17.0 | extracted |
+| clock_input_startup, settling after enable | <= 125 ns | 17.9 | 29.2 | 16.9 | extracted |
 | logic_bench, logic_reset, failed checks and unknown outputs | 0 | 0, 0 | | | RTL and model, Icarus |
 | flow_routing, violations after detailed routing | 0 | 0 | | | OpenROAD flow |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, with a 5% derate | >= 0 ns | 1.078, 0.525, 3.811, 0.140 | | | OpenROAD flow |
 
 The power row is the transistors' figure. The calibration logic adds about
 0.43 mW at tt by the flow's estimate (OpenSTA's report_power on the routed
-logic, `doc/flow.rst`, flow bench of the same run), so the macro draws about
-8.1 mW while it calibrates. With enable low and ibias present the macro draws
-2.06 mA at tt (standby, printed by the power bench of the same run, extracted
-core and bank). The flow places 906 cells in 6,434 um2.
+logic, `doc/flow.rst`), so the macro draws about 8.1 mW while it calibrates,
+over the 8 mW stretch; after the search it draws the 7.69 mW above. With
+enable low and ibias present the macro draws 2.06 mA at tt (standby, printed by
+the power bench). The flow places 906 cells in 6,434 um2.
+
+One code near 2.44 GHz moves the oscillator by 19.4, 22.8 and 16.3 MHz at tt,
+ss_cold and ff_hot (the model's table, printed by the model bench). The
+model's own 64-cycle search, run for every target of its band in steps of
+about 2 MHz, lands at most 30.9, 33.9 and 26.9 MHz from the target at the
+three corners, and at most 29.6, 33.2 and 26.9 MHz for targets of 2.30 to
+2.60 GHz.
 
 The project adds rows of its own:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | tail_headroom, tail Vds minus Vdsat, no oscillation | >= 0 mV | | 25.3 | |
-| tail_settle, filtered gate against the diode 150 ns after enable | <= 0.5 mV | 0.052 | 0.101 | 0.019 |
+| tail_settle, filtered gate against the diode 150 ns after enable | <= 0.5 mV | 0.053 | 0.076 | 0.019 |
 | tail_bypass_tau, bypass time constant | <= 10 ns | 6.97 | 8.32 | 6.70 |
 | tail_bypass_release, one-shot length | <= 150 ns | 89.8 | 103.7 | 74.2 |
 | tail_bypass_length, one-shot over time constant | >= 5 | 12.9 | 12.5 | 11.1 |
-| startup_envelope, spread of the swing's peaks | <= 2 % | 0.37 | 0.43 | 0.37 |
-| bank_switch_stress, largest voltage on a bank device | <= 1.95 V | 1.55 | 1.40 | 1.68 |
-| bank_off_capacitance, every unit off | <= 375 fF | 340.3 | 359.5 | 320.3 |
-| bank_q, bank Q at code 31 | >= 40 | 54.8 | 48.4 | 56.7 |
-| model_bank_weights, fitted bit steps against binary | <= 1 % | 0.087 | 0.060 | 0.098 |
+| startup_envelope, spread of the swing's peaks | <= 2 % | 0.34 | 0.40 | 0.38 |
+| bank_switch_stress, largest voltage on a bank device | <= 1.95 V | 1.51 | 1.37 | 1.64 |
+| bank_off_capacitance, every unit off | <= 375 fF | 343.4 | 365.1 | 321.0 |
+| bank_q, bank Q at code 31 with the series estimate | >= 40 | 49.9 | 43.5 | 53.3 |
+| model_bank_weights, fitted bit steps against binary | <= 1 % | 0.139 | 0.094 | 0.158 |
 | divider_ratio | 16 | 16 | 16 | 16 |
 | divider_top_speed, divides by 16 at 3 GHz | 1 | 1 | 1 | 1 |
 | power_down_current, enable low and ibias removed | <= 10 uA | 0.062 | 0.0002 | 5.6 |
+| core_tank_balance, tank_p against tank_n wiring (abelia_layout) | <= 1 % | 0.265 | | |
+| bank_tank_balance, tank_p against tank_n wiring (abelia_layout) | <= 1 % | 0.429 | | |
 
-In that run model_bank_weights was read from the model bench. It now reads the
-calibrate bench's fit, which is the same fit and gave the same 0.06% at ss_cold
-(`signoff sim signoff/abelia.toml calibrate --corner ss_cold`), so that its
-planted fault reruns the shorter bench.
+The bank's Q reads 39.1 at the ff_hot_highrc crossing, under the project's 40,
+and stands in `signoff/pending` with its reason. The drawn resistance estimate
+is 9.9 and 4.8 ohm of gate resistance on the nmos and pmos pairs and 5.9 ohm
+in series with each bank plate (`make layout`); without it the bank's Q reads
+63.6, 55.9 and 66.1 at the three corners (`make capacitance-only`).
 
-The settle bench prints the frequency drift from 150 ns to 1 us after enable
-beside tail_settle: -0.011% at tt, -0.037% at ss_cold and -0.001% at ff_hot, at
-code 0, the worse code (extracted core and bank, CI run of a clean clone of
-commit c670d9f). Four planted faults are
-caught: a one-shot resistor typed a tenth of its length (tail_bypass_length),
-the bank's tank buses drawn 4 um wide over every column (bank_off_capacitance),
-bit 4 of the bank one unit short in schematic and floor plan
-(model_bank_weights, 3.40 to 3.43% in CI's run of a749d50) and the search's
-decision taken with >= (logic_bench, 49 failed checks, same run). The drawn core
-is 1,186 um2 and the bank 24,207 um2 (layout configuration, same run), and
-Magic extracts 240 fF and 2,581 fF of wiring in them (`make extract`, same
-run).
+Four planted faults are caught: a one-shot resistor typed a tenth of its length
+(tail_bypass_length), bit 4 of the bank one unit short in schematic and floor
+plan (model_bank_weights), the search's decision taken with >= (logic_bench),
+all in the macro's configuration, and the bank's two tank headers drawn alike
+(bank_tank_balance, 3.8% against 1%) in the layout configuration. The drawn
+core is 1,210 um2 and the bank 25,810 um2 (layout configuration).
 
-The crossings, the supply ramps and the 200-sample mismatch run are outside CI
-and are recorded in `doc/corners.rst`.
+The crossings, the supply ramps, the 200-sample mismatch run and the band with
+a coil of lower Q are outside CI and are recorded in `doc/corners.rst`.
 
-CI took 3,847 s (64 minutes) on 8 cores for commit a749d50, with the bank
-fault on the model bench (faults 11 minutes after the rows). For commit a8d3aeb,
-with that fault on the calibrate bench, CI's run on a clean clone took 3,265 s
-(54 minutes), both configurations again ended SIGNOFF PASS, and the four faults
-took 6.4 minutes. In that run selfcal, the whole circuit from reset with the
-64-cycle window (11 us), took 36.3 minutes of one core and started 12
-minutes into the run, once the 30 carries samples ahead of it had slots. The
-layout configuration ran beside the macro's and took 11 minutes. All benches
-together use about 250 minutes of CPU.
+CI's run of commit bb32701 (`.ci/run` on a clean clone, 8 cores) took 3,418 s,
+57 minutes, with both configurations at SIGNOFF PASS. The unit tests (302
+passed, 2 listed misses) and the layout configuration, at a lower priority, run
+beside the macro's. signoff starts the macro's runs in the order of the locked
+rows, so selfcal, the longest, waits for the 30 carries samples: it started 6.2
+minutes in and ran 46.4 minutes, the only run left for its last 26 (14:38:04 to
+15:24:30), and the three planted faults took 4.4 minutes after the rows. The
+failed run of commit 9cb8b06 took 75 minutes, and in a clean-clone run of
+commit 023a89d selfcal took 53 minutes, against 36 at the landing of commit
+a8d3aeb; the selfcal deck of commit 09ec372, before the redraw, also took 53
+minutes here, beside other runs. Three changes brought CI under 60 minutes: the
+selfcal deck uses KLU (13% less time, the same figures), the carries bench
+leaves out the divider (a sample took 68 to 85 s in this run against 127 to
+173 s in the run of 023a89d, `doc/corners.rst`), and the model's fit runs its
+independent runs four at a time at the lowest priority. The plan's 30-minute
+aim is not met, and cannot be while selfcal alone takes 46 minutes of one
+core.
 
 ## Commands
 
 ```
-make test        # pytest, extraction, then both signoff runs, then the open items
+make test        # extraction, then pytest beside both signoff runs, then the open items
 make typical     # the whole circuit from reset with the 64-cycle window, at tt
 make logic       # the logic testbench around the model and the reset test, in Icarus
 make coil L=3.73n F=2.44e9
