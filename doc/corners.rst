@@ -86,28 +86,28 @@ redrawn core and bank extracted and the series estimate lumped in. Every row
 held but the bank's Q at ff_hot_highrc, which reads 39.1 against the project's
 40 and is listed in ``signoff/pending``.
 
-==================  ============  ============  ==============  ==============
-Figure              ff_hot 1.62V  ss_cold 1.98V ss_cold_lowrc   ff_hot_highrc
-==================  ============  ============  ==============  ==============
-coil Q              (passive)     (passive)     9.62            7.04
-start-up, code 0    4.09 ns       3.66 ns       3.58 ns         4.50 ns
-start-up, code 31   6.34 ns       5.41 ns       4.87 ns         7.56 ns
-envelope spread     0.41 %        0.30 %        0.20 %          0.73 %
-tail headroom       407 mV        329 mV        25.3 mV         739 mV
-bypass tau          7.59 ns       6.28 ns       7.28 ns         7.74 ns
-one-shot length     79.2 ns       100.9 ns      62.2 ns         125.9 ns
-injection           0.054 mV      -0.074 mV     0.110 mV        -0.036 mV
-gate error, 150 ns  0.113 mV      0.024 mV      0.182 mV        0.056 mV
-drift to 1 us       -0.006 %      -0.018 %      -0.009 %        -0.017 %
-bank Q, code 31     48.7          49.8          59.3            39.1
-bank stress         1.34 V        1.69 V        1.31 V          1.71 V
-bank off-state C    324 fF        361 fF        338 fF          344 fF
-clock input PM      92.2 deg      85.1 deg      73.6 deg        94.6 deg
-clock input settle  13.4 ns       21.2 ns       16.8 ns         24.8 ns
-sleep current       4.18 uA       0.0003 uA     0.0002 uA       5.60 uA
-divider ratio       16            16            16              16
-divides at 3 GHz    yes           yes           yes             yes
-==================  ============  ============  ==============  ==============
+==================  ============  =============  =============  =============
+Figure              ff_hot 1.62V  ss_cold 1.98V  ss_cold_lowrc  ff_hot_highrc
+==================  ============  =============  =============  =============
+coil Q              (passive)     (passive)      9.62           7.04
+start-up, code 0    4.09 ns       3.66 ns        3.58 ns        4.50 ns
+start-up, code 31   6.34 ns       5.41 ns        4.87 ns        7.56 ns
+envelope spread     0.41 %        0.30 %         0.20 %         0.73 %
+tail headroom       407 mV        329 mV         25.3 mV        739 mV
+bypass tau          7.59 ns       6.28 ns        7.28 ns        7.74 ns
+one-shot length     79.2 ns       100.9 ns       62.2 ns        125.9 ns
+injection           0.054 mV      -0.074 mV      0.110 mV       -0.036 mV
+gate error, 150 ns  0.113 mV      0.024 mV       0.182 mV       0.056 mV
+drift to 1 us       -0.006 %      -0.018 %       -0.009 %       -0.017 %
+bank Q, code 31     48.7          49.8           59.3           39.1
+bank stress         1.34 V        1.69 V         1.31 V         1.71 V
+bank off-state C    324 fF        361 fF         338 fF         344 fF
+clock input PM      92.2 deg      85.1 deg       73.6 deg       94.6 deg
+clock input settle  13.4 ns       21.2 ns        16.8 ns        24.8 ns
+sleep current       4.18 uA       0.0003 uA      0.0002 uA      5.60 uA
+divider ratio       16            16             16             16
+divides at 3 GHz    yes           yes            yes            yes
+==================  ============  =============  =============  =============
 
 Note that the tail headroom at ss_cold_lowrc equals ss_cold's (25.3 mV),
 because it is a DC figure and no resistor of the tail carries DC current. The
