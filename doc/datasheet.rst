@@ -177,7 +177,7 @@ bank_tank_balance                             <= 1 %            0.429           
 The bank's Q at code 31 reads 39.1 at the ff_hot_highrc crossing (``make
 crossings``, ``doc/corners.rst``), under the project's 40; it stands in
 ``signoff/pending``. Without the series estimate the bank bench reads 63.6,
-55.9 and 66.1 at the three corners (``make capacitance-only``).
+55.9 and 66.1 at the three corners (``make capacitance-only`` on commit da82780).
 
 The model's error at each code, in % of the transistor frequency (model
 bench, same run):

@@ -143,7 +143,8 @@ The bank's Q reads 39.1 at the ff_hot_highrc crossing, under the project's 40,
 and stands in `signoff/pending` with its reason. The drawn resistance estimate
 is 9.9 and 4.8 ohm of gate resistance on the nmos and pmos pairs and 5.9 ohm
 in series with each bank plate (`make layout`); without it the bank's Q reads
-63.6, 55.9 and 66.1 at the three corners (`make capacitance-only`).
+63.6, 55.9 and 66.1 at the three corners (`make capacitance-only` on commit
+da82780, the same drawing).
 
 Four planted faults are caught: a one-shot resistor typed a tenth of its length
 (tail_bypass_length), bit 4 of the bank one unit short in schematic and floor
