@@ -24,8 +24,8 @@ POINTS_PER_PERIOD = 200
 ODD_HARMONICS = (3, 5, 7)
 
 # The fit's runs are independent within each of its three stages, so up to FIT_WORKERS of them run
-# at once, at the lowest priority: they use cores that sign-off's own runs leave idle and never
-# slow those runs down. Each run's figures are the same whatever the order.
+# at once, at the lowest priority, so that they mostly take cores that sign-off's own runs leave
+# idle. Each run's figures are the same whatever the order.
 FIT_WORKERS = 4
 FIT_NICENESS = 19
 
