@@ -241,9 +241,10 @@ wait for the work that the plan orders after the layout, and say so.
      - low
      - The layout fault was caught by 9 fF at one corner.
      - A new slip: the bank's tank headers drawn alike, which leaves tank_n
-       3.8% heavier than tank_p.
+       3.5% heavier than tank_p.
      - The fault ``tests/faults/tank_headers_alike.patch``, caught by
-       ``bank_tank_balance`` at every corner.
+       ``bank_tank_balance`` (3.53% against 1%, read once at tt, since Magic's
+       wiring capacitance is the same at every corner; CI's run of bb32701).
    * - R24
      - high
      - One code near 2.44 GHz moved the tank by 24 to 29 MHz, and the search

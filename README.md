@@ -150,7 +150,7 @@ Four planted faults are caught: a one-shot resistor typed a tenth of its length
 (tail_bypass_length), bit 4 of the bank one unit short in schematic and floor
 plan (model_bank_weights), the search's decision taken with >= (logic_bench),
 all in the macro's configuration, and the bank's two tank headers drawn alike
-(bank_tank_balance, 3.8% against 1%) in the layout configuration. The drawn
+(bank_tank_balance, 3.53% against 1%) in the layout configuration. The drawn
 core is 1,210 um2 and the bank 25,810 um2 (layout configuration).
 
 The crossings, the supply ramps, the 200-sample mismatch run and the band with
