@@ -148,18 +148,18 @@ its own, for example at tt::
     vvp -n ../../logic/abelia_cal_model_search.vvp \
         +params=../../../tests/cases/model_tt.params +window=64 +ratio=305
 
-which prints::
+which prints, with the files that ``make model`` wrote on commit 74fadca::
 
-    window 1: trial 16, count 287
-    window 2: trial 8, count 309
-    window 3: trial 12, count 298
-    window 4: trial 10, count 304
-    window 5: trial 9, count 306
-    code = 9
+    window 1: trial 16, count 294
+    window 2: trial 8, count 313
+    window 3: trial 12, count 303
+    window 4: trial 10, count 308
+    window 5: trial 11, count 306
+    code = 11
     done = 1
     error = 0
     count = 306
-    freq_ghz = 2.451624
+    freq_ghz = 2.444394
 
 freq_ghz is the model's frequency at the final code. The model takes its file
 as a parameter, so the top copies the +params file to
@@ -191,18 +191,18 @@ runs alone.
 =========================  ===========  =======  ================
 Figure                     Row          Limit    Measured
 =========================  ===========  =======  ================
-logic.failures             logic_bench  0        0 (2,255 checks)
+logic.failures             logic_bench  0        0 (2,250 checks)
 logic.unknown_outputs      logic_reset  0        0 (84 checks)
-logic.failures, >= fault   faults       above 0  49
+logic.failures, >= fault   faults       above 0  69
 =========================  ===========  =======  ================
 
-The first two come from ``make -s logic`` on commit b5029c3's fitted
-parameter files, and the fault's from the faults of CI's run of ``make test``
-on a clean clone of commit a749d50, which hold the same files. The whole run
-takes about 5 s of one core, compilation included.
+All three come from ``make -s logic`` with the parameter files that ``make
+model`` wrote on commit 74fadca, the fault's on a copy of the tree with
+``tests/faults/decision_ge.patch`` applied. The whole run took 92 s of one
+core on commit 74fadca, compilation included.
 
 The parameter files are the model fit's at each corner
 (``tests/cases/model_*.params``, written by ``make model``). With them the
-searches at ratio 305 and a window of 64 end at code 9 at tt, 7 at ss_cold and
-10 at ff_hot. The bench takes every expectation from the model's output, so it
+searches at ratio 305 and a window of 64 end at code 11 at tt, 9 at ss_cold and
+12 at ff_hot. The bench takes every expectation from the model's output, so it
 needs no change when ``make model`` rewrites them.

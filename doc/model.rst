@@ -82,7 +82,8 @@ The parameter file holds one "name value" line each; a missing, repeated or
 unknown name or a value with trailing text stops the simulation.
 ``tests/cases/model_tt.params``, ``model_ss_cold.params`` and
 ``model_ff_hot.params`` are the fitted files of the three corners, written by
-``make model``, and the logic testbench reads them.
+``make model`` on commit 74fadca (the current bank), and the logic testbench
+reads them. ``make model`` rewrites them whenever the circuit changes.
 
 Agreement with the transistors
 ------------------------------
@@ -96,34 +97,39 @@ model with the 64-cycle window in Icarus, and runs abelia_vco on transistors at
 the code it picks. The search bench compares each of its five transistor
 counts with the model's f x window / (16 x 32 MHz) for the same trial code.
 
-In CI's run of ``make test`` on a clean clone of commit a749d50 the model
-read within 0.21% of the transistors at every code and corner:
+``make model`` on commit 74fadca, which wrote the committed parameter files,
+read the model within 0.20% of the transistors at every code and corner, with
+the same error at every code as CI's run of ``make test`` on a clean clone of
+commit bb32701 (the datasheet's table):
 
 =======  ==================  ==================  ==================
 Code     tt                  ss_cold             ff_hot
 =======  ==================  ==================  ==================
-0        2.7026 / 2.7038     2.7011 / 2.7017     2.6956 / 2.6951
-8        2.4762 / 2.4787     2.4424 / 2.4436     2.5017 / 2.5023
-16       2.2977 / 2.3009     2.2450 / 2.2462     2.3436 / 2.3449
-24       2.1521 / 2.1559     2.0878 / 2.0894     2.2116 / 2.2131
-31       2.0446 / 2.0488     1.9737 / 1.9760     2.1123 / 2.1139
-largest  0.203%              0.113%              0.075%
+0        2.6930 / 2.6982     2.6861 / 2.6915     2.6909 / 2.6934
+8        2.5055 / 2.5100     2.4715 / 2.4754     2.5307 / 2.5325
+16       2.3519 / 2.3560     2.3006 / 2.3033     2.3957 / 2.3972
+24       2.2227 / 2.2267     2.1598 / 2.1621     2.2797 / 2.2808
+31       2.1252 / 2.1291     2.0553 / 2.0577     2.1905 / 2.1915
+largest  0.195%              0.198%              0.093%
 =======  ==================  ==================  ==================
 
-Each cell is the model's frequency over the transistors', in GHz. The model
-reads low by up to 0.2% at code 31, and its swing reads 1.5 to 3% above the
-transistors' fundamental (1.305 against 1.287 V at tt, code 0; 1.307 against
-1.272 V at ss_cold, code 31). The harmonic term is -1.13% at tt, code 0 and
--0.30% at code 31, and Rs lowers the frequency by 0.28 to 0.64%. In the same
-run the model's search with the 64-cycle window picked codes 9, 7 and 10 at tt,
-ss_cold and ff_hot, and the transistors ran 14.3, 32.0 and 20.1 MHz from
-2.44 GHz there. At ss_cold code 8 counts 305 edges against the target's 305,
-which is not above it, so the search keeps code 7, 32 MHz high, rather than
-code 8, 2 MHz high. The five 2-cycle counts of the search bench lay within
-0.52, 0.77 and 0.47 edges of the model's.
+Each cell is the model's frequency over the transistors', in GHz, with the
+extracted core and bank and the series estimate. The model reads low at every
+code, by up to 0.2%, and its swing reads 0.2 to 3.5% above the transistors'
+fundamental (1.282 against 1.254 V at tt, code 0; 1.446 against 1.398 V at
+ss_cold, code 8; 0.924 against 0.923 V at ff_hot, code 31). The harmonic term
+is -1.02% at tt, code 0 and -0.33% at code 31, and Rs lowers the frequency by
+0.17 to 0.60%. With the committed files the model's search with the 64-cycle
+window picks codes 11, 9 and 12 at tt, ss_cold and ff_hot (``doc/logic.rst``).
+In CI's run of bb32701 the calibrate bench's fresh fits picked the same codes,
+and the transistors ran 8.72, 11.72 and 21.98 MHz from 2.44 GHz there; the five
+2-cycle counts of the search bench lay within 0.706, 0.748 and 0.905 edges of
+the model's.
 
-Four forms of the harmonic term came before this one. The first ran at tt
-only, the others at the three corners against the same transistor runs:
+Four forms of the harmonic term came before this one. They were compared on
+the bank before its redraw (transistor runs of commit a749d50), so the table's
+errors are that bank's. The first ran at tt only, the others at the three
+corners against the same transistor runs:
 
 ==========================================================  =======================
 Harmonic term                                               Largest error
@@ -141,5 +147,5 @@ The sum over harmonic currents read too strong a shift, because the clipping
 core is far from the short circuit that the sum assumes at 3w: its own
 admittance there has a real part of about 9 mS at 1.25 V. The transistor runs
 use a 7 ps maximum step like every other bench. At 2 ps, code 0 at tt read
-0.095% higher (2.70634 against 2.70376 GHz), which is the size of the
-numerical doubt in the comparison.
+0.095% higher (2.70634 against 2.70376 GHz, on the bank before its redraw),
+which is the size of the numerical doubt in the comparison.

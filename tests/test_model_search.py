@@ -75,13 +75,13 @@ def search_top(tmp_path_factory):
     return model.compile_icarus(tmp_path_factory.mktemp("search"), model.SEARCH_SOURCES)
 
 
-def test_model_search_at_2440_mhz_picks_code_9_at_tt(search_top):
-    assert model.model_search(search_top, ROOT / "tests/cases/model_tt.params") == 9
+def test_model_search_at_2440_mhz_picks_code_11_at_tt(search_top):
+    assert model.model_search(search_top, ROOT / "tests/cases/model_tt.params") == 11
 
 
 def test_model_search_with_a_raised_target_picks_a_lower_code(search_top):
     high = model.model_search(search_top, ROOT / "tests/cases/model_tt.params", ratio=315)
-    assert high < 9
+    assert high < 11
 
 
 def test_model_search_on_a_garbled_parameter_file_fails(search_top, tmp_path):
