@@ -83,7 +83,9 @@ unknown name or a value with trailing text stops the simulation.
 ``tests/cases/model_tt.params``, ``model_ss_cold.params`` and
 ``model_ff_hot.params`` are the fitted files of the three corners, written by
 ``make model`` on commit 74fadca (the current bank), and the logic testbench
-reads them. ``make model`` rewrites them whenever the circuit changes.
+reads them. CI fits the model afresh in each bench that needs it and does not
+compare those fits with these files, so they follow the circuit only when
+``make model`` is run again after a change.
 
 Agreement with the transistors
 ------------------------------

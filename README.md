@@ -61,7 +61,7 @@ then draws leakage only.
 | `benches/` | ngspice decks and their post-processing scripts, the model's fit; `crossings.toml` holds the corners of the runs outside CI |
 | `signoff/` | the sign-off configurations, `abelia.toml` for the macro and `abelia_layout.toml` for the drawn core and bank, and the list of open items (`signoff/pending`) |
 | `doc/` | the datasheet, coil, layout, tail mirror, phase noise, model, corners and crossings, calibration logic, the logic's flow, design review, design failures |
-| `tests/` | pytest tests of the coil model, of every measurement script, of the model and of the logic runner; `tests/cases/` holds the model's parameter files, fitted on the current circuit by `make model`; `tests/faults/` holds the planted faults |
+| `tests/` | pytest tests of the coil model, of every measurement script, of the model and of the logic runner; `tests/cases/` holds the model's parameter files, written by `make model` on commit 74fadca; `tests/faults/` holds the planted faults |
 
 ## Results
 
